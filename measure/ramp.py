@@ -1,0 +1,146 @@
+"""Code faults and comparator transitions of the quantizer's input ramp."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from measure import rawfile
+
+THETA_MV = (-525.0, -375.0, -225.0, -75.0, 75.0, 225.0, 375.0, 525.0)
+LEVELS = len(THETA_MV) + 1
+MIN_CYCLES = 240
+RAMP_REACH_MV = 550.0
+
+
+# WAVEFORM HELPERS
+
+def require(vectors, names):
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise ValueError(f"missing vectors: {', '.join(missing)}")
+    for name in names:
+        if not np.all(np.isfinite(vectors[name])):
+            raise ValueError(f"vector {name} holds non-finite values")
+    return [np.asarray(vectors[name], dtype=float) for name in names]
+
+
+def crossings(time, signal, level, rising):
+    """Times where signal crosses level (a scalar or an array), interpolated."""
+    above = np.asarray(signal - level) > 0
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    difference = np.asarray(signal - level, dtype=float)
+    before, after = difference[index], difference[index + 1]
+    share = before / (before - after)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def at(time, signal, when):
+    when = np.asarray(when, dtype=float)
+    if np.any(when < time[0]) or np.any(when > time[-1]):
+        raise ValueError("a sample time lies outside the transient")
+    return np.interp(when, time, signal)
+
+
+def clock_edges(time, clk, vdd):
+    """Rising edges and, for each, the falling edge that follows it."""
+    rises = crossings(time, clk, vdd / 2, rising=True)
+    falls = crossings(time, clk, vdd / 2, rising=False)
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            pairs.append((rise, later[0]))
+    return pairs
+
+
+# RAMP ANALYSIS
+
+def ramp_samples(time, clk, vinp, vinn, vdd, bits):
+    """Differential input (mV) at each strobe and the word read at the next CLK fall."""
+    inputs, words = [], []
+    for rise, fall in clock_edges(time, clk, vdd):
+        level = at(time, vdd, fall) / 2
+        inputs.append(1e3 * (at(time, vinp, rise) - at(time, vinn, rise)))
+        words.append([int(at(time, bit, fall) > level) for bit in bits])
+    return np.array(inputs), np.array(words, dtype=int).reshape(-1, len(bits))
+
+
+def is_thermometer(word):
+    return bool(np.all(np.diff(word) <= 0))
+
+
+def code_faults(inputs, words):
+    """Non-thermometer words, code decreases along a rising input, missing codes."""
+    order = np.argsort(inputs, kind="stable")
+    words = words[order]
+    codes = words.sum(axis=1)
+    bubbles = sum(not is_thermometer(word) for word in words)
+    decreases = int(np.sum(np.diff(codes) < 0))
+    missing = [code for code in range(LEVELS) if code not in set(codes.tolist())]
+    return {"bubbles": bubbles, "decreases": decreases, "missing": missing,
+            "total": bubbles + decreases + len(missing)}
+
+
+def transitions(inputs, words):
+    """Per comparator, the midpoint between its last input read low and first read high."""
+    found = []
+    for bit in words.T:
+        low, high = inputs[bit == 0], inputs[bit == 1]
+        if low.size == 0 or high.size == 0:
+            found.append(None)
+        else:
+            found.append(0.5 * (low.max() + high.min()))
+    return found
+
+
+def check_ramp(inputs, min_cycles=MIN_CYCLES, reach_mv=RAMP_REACH_MV):
+    if inputs.size < min_cycles:
+        raise ValueError(f"only {inputs.size} cycles read, at least {min_cycles} expected")
+    if inputs.min() > -reach_mv or inputs.max() < reach_mv:
+        raise ValueError(f"ramp spans {inputs.min():.1f} to {inputs.max():.1f} mV, "
+                         f"short of +-{reach_mv:.0f} mV")
+
+
+# REPORT
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.ramp")
+    parser.add_argument("--codes", action="store_true", help="list every cycle's word")
+    parser.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/ramp.raw)")
+    args = parser.parse_args(argv)
+
+    path = args.raw or os.path.join(os.environ["SIGNOFF_DIR"], "ramp.raw")
+    raw = rawfile.read(path)
+    bit_names = [f"v(t{k})" for k in range(1, 9)]
+    time, clk, vinp, vinn, vdd, *bits = require(
+        raw.vectors, ["time", "v(clk)", "v(vinp)", "v(vinn)", "v(vdd)"] + bit_names)
+
+    inputs, words = ramp_samples(time, clk, vinp, vinn, vdd, bits)
+    check_ramp(inputs)
+    faults = code_faults(inputs, words)
+
+    if args.codes:
+        for cycle, (value, word) in enumerate(zip(inputs, words), start=1):
+            print(f"cycle {cycle:3d}  input {value:8.2f} mV  word {''.join(map(str, word))}"
+                  f"  code {word.sum()}")
+
+    print(f"code_faults = {faults['total']}")
+    if faults["total"]:
+        missing = " ".join(map(str, faults["missing"])) or "none"
+        print(f"faults: {faults['bubbles']} non-thermometer words, "
+              f"{faults['decreases']} code decreases, missing codes: {missing}")
+    for k, value in enumerate(transitions(inputs, words), start=1):
+        if value is None:
+            print(f"comparator {k} never changes state over the ramp")
+        else:
+            print(f"transition_{k}_mv = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

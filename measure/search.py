@@ -1,0 +1,268 @@
+"""Binary search of the eight comparator thresholds, one transient per mismatch sample."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from measure import rawfile
+from measure.ramp import THETA_MV, at, crossings, require
+
+PERIOD = 31.25e-6
+SETTLE_CYCLES = 6
+STEPS_MV = (32.0, 16.0, 8.0, 4.0, 2.0, 1.0, 0.5)
+SPAN_MV = 64.0
+LIMIT_MV = 45.0
+
+WINDOW_DELAY = 0.5e-6  # after CLK falls, once T is read
+WINDOW = 1e-6
+WINDOW_EDGE = 20e-9
+TAIL = 2e-6
+MAX_STEP = 0.5e-6
+EDGE_SLACK = 100e-9
+ERR_TOLERANCE_MV = 0.05
+
+TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "search.sp"
+DECK = "search.sp"
+RAW = "search.raw"
+LOG = "search.log"
+
+COUNT = len(THETA_MV)
+LOG_FAULTS = re.compile(r"error|fail|abort|timestep too small|singular|could not find|"
+                        r"no such vector|not converge|interrupted", re.IGNORECASE)
+
+
+# SCHEDULE
+
+def decision_cycles():
+    """Cycles (from 1 at the first CLK rise) whose strobes make the search's decisions."""
+    first = SETTLE_CYCLES + 1
+    return list(range(first, first + len(STEPS_MV) + 1))
+
+
+def rise_time(cycle):
+    return (cycle - 0.5) * PERIOD
+
+
+def fall_time(cycle):
+    return cycle * PERIOD
+
+
+def stop_time():
+    return fall_time(decision_cycles()[-1]) + TAIL
+
+
+def schedule():
+    """PWL points of the step source: each window integrates to one step, in V."""
+    points = [(0.0, 0.0)]
+    for cycle, step in zip(decision_cycles(), STEPS_MV):
+        start = fall_time(cycle) + WINDOW_DELAY
+        height = 1e-3 * step / (WINDOW + WINDOW_EDGE)
+        points += [(start, 0.0), (start + WINDOW_EDGE, height),
+                   (start + WINDOW_EDGE + WINDOW, height),
+                   (start + 2 * WINDOW_EDGE + WINDOW, 0.0)]
+    return points
+
+
+def saved_vectors():
+    names = ["v(clk)", "v(vdd)", "v(strobe)"]
+    for k in range(1, COUNT + 1):
+        names += [f"v(outp{k})", f"v(outn{k})", f"v(q{k})", f"v(err{k})"]
+    return names
+
+
+def deck_text(template, header, netlist):
+    pwl = " ".join(f"{time:.9g} {value:.9g}" for time, value in schedule())
+    thetas = " ".join(f"theta{k}={1e-3 * theta:g}" for k, theta in enumerate(THETA_MV, 1))
+    return Template(template).substitute(
+        header=header, netlist=netlist, thetas=thetas,
+        delay=f"{PERIOD / 2:.9g}", high=f"{PERIOD / 2 - 2e-9:.9g}", period=f"{PERIOD:.9g}",
+        schedule=pwl, saved=" ".join(saved_vectors()), tstep="50n",
+        tstop=f"{stop_time():.9g}", tmax=f"{MAX_STEP:.9g}", raw=RAW)
+
+
+# RUN CHECKS
+
+def check_log(text):
+    faults = [line.strip() for line in text.splitlines() if LOG_FAULTS.search(line)]
+    if faults:
+        raise RuntimeError("ngspice reported: " + " | ".join(faults[:5]))
+
+
+def check_span(time):
+    if time[-1] < stop_time() * (1 - 1e-9):
+        raise RuntimeError(f"transient stops at {time[-1] * 1e6:.3f} us, "
+                           f"short of {stop_time() * 1e6:.3f} us")
+
+
+# DECISIONS
+
+def strobe_windows(time, clk, strobe, vdd):
+    """Per decision cycle: CLK rise, STROBE rise, STROBE fall and CLK fall times."""
+    clock_rises = crossings(time, clk, vdd / 2, rising=True)
+    clock_falls = crossings(time, clk, vdd / 2, rising=False)
+    strobe_rises = crossings(time, strobe, vdd / 2, rising=True)
+    strobe_falls = crossings(time, strobe, vdd / 2, rising=False)
+
+    windows = []
+    for cycle in decision_cycles():
+        if len(clock_rises) < cycle:
+            raise RuntimeError(f"CLK rises only {len(clock_rises)} times")
+        clock_rise = clock_rises[cycle - 1]
+        if abs(clock_rise - rise_time(cycle)) > EDGE_SLACK:
+            raise RuntimeError(f"CLK rise of cycle {cycle} at {clock_rise * 1e6:.3f} us, "
+                               f"expected {rise_time(cycle) * 1e6:.3f} us")
+        clock_fall = clock_falls[clock_falls > clock_rise]
+        start = strobe_rises[(strobe_rises >= clock_rise - EDGE_SLACK)
+                             & (strobe_rises < clock_rise + PERIOD / 2)]
+        if not clock_fall.size or not start.size:
+            raise RuntimeError(f"no strobe or no CLK fall in cycle {cycle}")
+        end = strobe_falls[strobe_falls > start[0]]
+        if not end.size:
+            raise RuntimeError(f"STROBE of cycle {cycle} never falls")
+        windows.append((clock_rise, start[0], end[0], clock_fall[0]))
+    return windows
+
+
+def peak(time, wave, start, end):
+    inside = (time > start) & (time < end)
+    edges = at(time, wave, [start, end])
+    return max(edges.max(), wave[inside].max()) if inside.any() else edges.max()
+
+
+def decisions(time, outp, outn, vdd, windows):
+    """Decision of every comparator at every step: 1 when OUTP fired, 0 when OUTN fired.
+
+    A step starts as -1, an impossible value, and takes a decision only when both outputs
+    were reset at the strobe's rise and exactly one of them fired before its fall.
+    """
+    table = np.full((len(outp), len(windows)), -1, dtype=int)
+    problems = []
+    for step, (_, start, end, _) in enumerate(windows):
+        level = at(time, vdd, start) / 2
+        for index, (plus, minus) in enumerate(zip(outp, outn)):
+            if at(time, plus, start) > level or at(time, minus, start) > level:
+                problems.append(f"comparator {index + 1} step {step}: output not reset")
+                continue
+            fired = (peak(time, plus, start, end) > level, peak(time, minus, start, end) > level)
+            if fired == (True, False):
+                table[index, step] = 1
+            elif fired == (False, True):
+                table[index, step] = 0
+            else:
+                problems.append(f"comparator {index + 1} step {step}: "
+                                f"{'both outputs' if all(fired) else 'no output'} fired")
+    if problems or np.any(table < 0):
+        raise RuntimeError("stale or missing decisions: " + "; ".join(problems))
+    return table
+
+
+def bisect(row):
+    """Test points (mV from theta) and the threshold estimate, from one comparator's decisions.
+
+    A decision of 1 means the input was above the threshold.
+    """
+    if len(row) != len(STEPS_MV) + 1 or not set(np.asarray(row).tolist()) <= {0, 1}:
+        raise ValueError(f"decisions {list(row)} do not make a search")
+    low, high = -SPAN_MV, SPAN_MV
+    point, points = 0.0, []
+    for step, decision in enumerate(row):
+        points.append(point)
+        if decision:
+            high = min(high, point)
+        else:
+            low = max(low, point)
+        if step < len(STEPS_MV):
+            point += -STEPS_MV[step] if decision else STEPS_MV[step]
+    saturated = high == SPAN_MV or low == -SPAN_MV
+    return np.array(points), 0.5 * (low + high), saturated
+
+
+def cross_check(time, err, q, vdd, windows, points, row):
+    """The bench's own ERR node and latch must agree with the rebuilt search."""
+    for step, (clock_rise, _, _, clock_fall) in enumerate(windows):
+        bench = 1e3 * at(time, err, clock_rise)
+        if abs(bench - points[step]) > ERR_TOLERANCE_MV:
+            raise RuntimeError(f"step {step}: ERR node at {bench:.3f} mV, "
+                               f"search at {points[step]:.3f} mV")
+        latched = at(time, q, clock_fall) > at(time, vdd, clock_fall) / 2
+        if int(latched) != row[step]:
+            raise RuntimeError(f"step {step}: latch holds {int(latched)}, "
+                               f"comparator decided {row[step]}")
+
+
+def worst_error(thresholds):
+    errors = [abs(value - theta) for value, theta in zip(thresholds, THETA_MV)]
+    index = int(np.argmax(errors))
+    return index + 1, errors[index]
+
+
+def evaluate(vectors):
+    """Thresholds (mV) and saturation flags from the raw file's vectors."""
+    time, clk, vdd, strobe = require(vectors, ["time", "v(clk)", "v(vdd)", "v(strobe)"])
+    check_span(time)
+    windows = strobe_windows(time, clk, strobe, vdd)
+    outp = require(vectors, [f"v(outp{k})" for k in range(1, COUNT + 1)])
+    outn = require(vectors, [f"v(outn{k})" for k in range(1, COUNT + 1)])
+    latches = require(vectors, [f"v(q{k})" for k in range(1, COUNT + 1)])
+    errs = require(vectors, [f"v(err{k})" for k in range(1, COUNT + 1)])
+
+    table = decisions(time, outp, outn, vdd, windows)
+    thresholds, saturated = [], []
+    for index, row in enumerate(table):
+        points, offset, edge = bisect(row)
+        try:
+            cross_check(time, errs[index], latches[index], vdd, windows, points, row)
+        except RuntimeError as error:
+            raise RuntimeError(f"comparator {index + 1}: {error}") from None
+        thresholds.append(THETA_MV[index] + offset)
+        saturated.append(edge)
+    return thresholds, saturated
+
+
+# RUN
+
+def run(directory):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    for name in (DECK, RAW, LOG):
+        (directory / name).unlink(missing_ok=True)
+    (directory / DECK).write_text(deck_text(TEMPLATE.read_text(), header, netlist))
+
+    with open(directory / LOG, "w") as log:
+        status = subprocess.run(["ngspice", "-b", DECK], cwd=directory, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status:
+        raise RuntimeError(f"ngspice exited with status {status}, see {directory / LOG}")
+    check_log((directory / LOG).read_text(errors="replace"))
+    return rawfile.read(directory / RAW)
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    raw = run(directory)
+    thresholds, saturated = evaluate(raw.vectors)
+
+    worst_index, worst = worst_error(thresholds)
+    passed = all(abs(value - theta) <= LIMIT_MV for value, theta in zip(thresholds, THETA_MV))
+    for k, value in enumerate(thresholds, start=1):
+        print(f"threshold_{k}_mv = {value:.2f}")
+    print(f"threshold_error_mv = {worst:.2f}")
+    print(f"threshold_pass = {int(passed)}")
+
+    for k, edge in enumerate(saturated, start=1):
+        if edge:
+            print(f"comparator {k} reached the edge of the +-{SPAN_MV:.0f} mV search")
+    if not passed:
+        listing = ", ".join(f"{value:.2f}" for value in thresholds)
+        print(f"sample {os.environ.get('SIGNOFF_SEED', '')} misses "
+              f"(worst comparator {worst_index}): thresholds {listing} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
