@@ -19,7 +19,8 @@ Cstb STROBE 0 50f
 .tran 1n 66u 0 1n
 .control
 run
-let half = {vdd}/2
+meas tran supply find v(vdd) at=30u
+let half = supply/2
 meas tran tstrobe_fall when v(strobe)=half fall=1 from=32u
 meas tran tph2_fall when v(ph2)=half fall=1 from=32u
 meas tran tph1_rise when v(ph1)=half rise=1 from=32u
@@ -32,7 +33,7 @@ let t_nov_rise_ns = (tph2_rise - tph1_fall)*1e9
 let ph1_width_us = (tph1_fall - tph1_rise)*1e6
 meas tran ivdd avg i(vdd) from=33.25u to=64.5u
 * supply power including the stand-in phase-line loads
-let phasegen_nw = -ivdd*{vdd}*1e9
+let phasegen_nw = -ivdd*supply*1e9
 print strobe_margin_ns
 print t_nov_fall_ns
 print t_nov_rise_ns
