@@ -13,10 +13,11 @@ THRESHOLDS_MV = (-525, -375, -225, -75, 75, 225, 375, 525)
 UNITS = 8
 PERIOD = 31.25e-6
 CLOCK_START = 1e-6
-CYCLES = 8
+CYCLES = 11
 AFTER_STROBE = 3e-6
-MAX_STEP = 0.2e-6
+MAX_STEP = 0.5e-6
 HOLD_DELAY = 1e-6        # settling allowance after PH2 rises
+EDGE_GUARD = 20e-9       # V_A1 is taken this long before PH1 starts to fall
 SETTLE_BAND = 1e-4       # 0.1 mV
 AC_FREQUENCY = 100e3
 KICK_TAPS = ("rp4", "rn4", "rp5", "rn5")
@@ -91,7 +92,8 @@ def transient_deck(header, netlist, stop):
     saved = ["v(vrefp)", "v(vrefn)", "v(vcm)", "v(ph1)", "v(ph2)", "v(strobe)"]
     saved += [f"v({tap.name})" for tap in tap_list()]
     saved += [f"v(xref.b2_{name[1]}{name[2:]})" for name in KICK_TAPS]
-    lines += ["", ".save " + " ".join(saved),
+    saved += [f"v(q{k})" for k in range(1, 9)]
+    lines += ["", ".option method=gear", ".save " + " ".join(saved),
               f".tran 5n {stop:g} 0 {MAX_STEP:g}",
               ".control", "set filetype=binary", "run", "write taps.raw", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -116,7 +118,7 @@ def ac_deck(header, netlist):
                   f"Rbias_{tap.name} BIAS_{tap.name} {tap.name.upper()} 1T",
                   f"Iac_{tap.name} 0 {tap.name.upper()} dc 0 ac 0"]
 
-    lines += [".option method=gear", f".ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", ".control"]
+    lines += [f".ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", ".control"]
     omega = f"(2*pi*{AC_FREQUENCY:g})"
     for side in ("rp", "rn"):
         lines += [f"alter @iac_{tap.name}[acmag]=1" for tap in tap_list() if tap.name.startswith(side)]
@@ -196,7 +198,7 @@ def measure(vectors, caps, levels, vdd, cycles=CYCLES):
     ph1_falls = ph1_falls[(ph1_falls > strobes[-2]) & (ph1_falls < ph2_rise)]
     if not len(ph1_falls):
         raise ValueError("no reset (PH1) before the last redistribution")
-    reset_end = ph1_falls[-1]
+    reset_end = ph1_falls[-1] - EDGE_GUARD
     hold_start = ph2_rise + HOLD_DELAY
     strobe_falls = crossings(time, vectors["v(strobe)"], 0.5 * vdd, rising=False)
     strobe_falls = strobe_falls[strobe_falls > hold_end]
@@ -207,6 +209,7 @@ def measure(vectors, caps, levels, vdd, cycles=CYCLES):
     at_end = {}
     settle = []
     errors = []
+    change = []
     for tap in tap_list():
         tap_voltage = vectors[f"v({tap.name})"]
         c1, c2, c0 = caps[tap.name]
@@ -220,11 +223,17 @@ def measure(vectors, caps, levels, vdd, cycles=CYCLES):
 
         final = np.interp(hold_end, time, tap_voltage)
         at_end[tap.name] = final
+        change.append(abs(final - np.interp(strobes[-2], time, tap_voltage)))
         offset = final - ideal_tap(tap, levels)
         figures[f"tap_offset_{tap.name}_mv"] = offset * 1e3
 
+        # Settling is judged against the straight-line drift of the hold, so that
+        # leakage over 15 us is not counted as slow settling.
+        t, va = _window(time, tap_voltage, hold_start, hold_end)
+        slope, intercept = np.polyfit(t - hold_end, va, 1)
         t, va = _window(time, tap_voltage, ph2_rise, hold_end)
-        outside = np.nonzero(np.abs(va - final) > SETTLE_BAND)[0]
+        trend = intercept + slope * (t - hold_end)
+        outside = np.nonzero(np.abs(va - trend) > SETTLE_BAND)[0]
         settled = t[min(outside[-1] + 1, len(t) - 1)] if len(outside) else ph2_rise
         settle.append(settled - ph2_rise)
         rows.append((tap.name, tap.units, c1, c2, c0, va1, error, offset))
@@ -234,6 +243,7 @@ def measure(vectors, caps, levels, vdd, cycles=CYCLES):
         difference = at_end[f"rp{k}"] - at_end[f"rn{k}"]
         figures[f"ref_error_cmp{k}_mv"] = (difference - theta * 1e-3) * 1e3
     figures["tap_settle_us"] = max(settle) * 1e6
+    figures["tap_cycle_change_mv"] = max(change) * 1e3
 
     kick = 0.0
     for name in KICK_TAPS:
@@ -242,6 +252,16 @@ def measure(vectors, caps, levels, vdd, cycles=CYCLES):
         kick = max(kick, np.max(np.abs(vb - np.interp(hold_end, time, node))))
     figures["b2_excursion_mv"] = kick * 1e3
     return figures, rows
+
+
+def wrong_decisions(vectors, vdd, input_mv=0.0):
+    """Comparators whose latch disagrees with the input at the end of the run."""
+    wrong = []
+    for k, theta in enumerate(THRESHOLDS_MV, start=1):
+        decided = vectors[f"v(q{k})"][-1] > vdd / 2
+        if decided != (input_mv > theta):
+            wrong.append(k)
+    return wrong
 
 
 # RUN
@@ -280,6 +300,9 @@ def main():
         raise ValueError(f"transient stopped at {raw.vectors['time'][-1]:.4g} s of {stop:.4g} s")
     figures, rows = measure(raw.vectors, caps, levels, vdd)
 
+    wrong = wrong_decisions(raw.vectors, vdd)
+    if wrong:
+        print("wrong decisions in the last cycle, comparators " + " ".join(map(str, wrong)))
     print("tap  n   C1 fF   C2 fF   C0 fF   V_A1 V    error mV  offset mV")
     for name, units, c1, c2, c0, va1, error, offset in rows:
         print(f"{name:4s} {units}  {c1 * 1e15:6.1f}  {c2 * 1e15:6.1f}  {c0 * 1e15:6.1f}  "

@@ -14,11 +14,9 @@ WIRE_A_FF = 1.5         # top-plate route per unit
 WIRE_A_TAP_FF = 2.0     # tap to its comparator
 WIRE_LINE_FF = 20.0     # each phase and reference line along the switch row
 
-NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
-LENGTH_UM = {NFET: 0.15, PFET: 0.15, NFET_LVT: 0.15, PFET_LVT: 0.35}
+LENGTH_UM = {NFET_LVT: 0.15, PFET_LVT: 0.35}
 
 PORTS = ["VREFP", "VREFN", "VCM", "PH1", "PH1B", "PH2", "PH2B"]
 PORTS += [f"RP{k}" for k in range(1, 9)] + [f"RN{k}" for k in range(1, 9)] + ["VDD", "VSS"]
@@ -78,9 +76,9 @@ def tap_lines(tap, suffix, units, reference):
     lines += dummy(f"RB1_{suffix}", b1, "PH1", "PH1B", NFET_LVT, PFET_LVT, units)
     lines += dummy(f"RB2_{suffix}", b2, "PH1", "PH1B", NFET_LVT, PFET_LVT, rest)
 
-    lines += switch(f"DS1_{suffix}", b1, reference, "PH2", "PH2B", NFET, PFET, units)
+    lines += switch(f"DS1_{suffix}", b1, reference, "PH2", "PH2B", NFET_LVT, PFET_LVT, units)
     lines += switch(f"DS2_{suffix}", b2, "VCM", "PH2", "PH2B", NFET_LVT, PFET_LVT, rest)
-    lines += dummy(f"DD1_{suffix}", b1, "PH2", "PH2B", NFET, PFET, units)
+    lines += dummy(f"DD1_{suffix}", b1, "PH2", "PH2B", NFET_LVT, PFET_LVT, units)
     lines += dummy(f"DD2_{suffix}", b2, "PH2", "PH2B", NFET_LVT, PFET_LVT, rest)
     return lines
 
@@ -91,6 +89,9 @@ def netlist():
     lines.append("* MIM top plates form the tap, bottom plates B1 (C1) and B2 (C2).")
     lines.append("* Switch and dummy widths follow the units on each B node, so the B-node")
     lines.append("* parasitics keep the ratio C1/C2 and the fixed point stays on the ideal tap.")
+    lines.append("* Every switch is low-threshold, the reference switches too, so that B1 and B2")
+    lines.append("* carry the same device types. Regular devices on B1 alone move the +-375 mV")
+    lines.append("* thresholds by about 2 mV.")
     lines.append("* The reset switches have dummies on both sides. A reset switch draws its whole")
     lines.append("* channel charge from the floating tap when it closes but gives half of it to B")
     lines.append("* when it opens, where PH2 drains it away, so the B-side dummies hand that half")
