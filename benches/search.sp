@@ -26,13 +26,19 @@ XREF VREFP VREFN VCM PH1 PH1B PH2 PH2B RP1 RP2 RP3 RP4 RP5 RP6 RP7 RP8
 
 * BISECTION STEPS
 * Step size over window length, so that each window moves an ERR node by one step (in V).
+* The last step takes every ERR node to the middle of its final bracket.
 Vstep STEP 0 pwl(${schedule})
 
+* CHECK STROBES
+* The same offset on every input after the search, above then below each found threshold.
+* A comparator whose decision follows its last one rather than its input fails here.
+Vprobe PROBE 0 pwl(${probe})
+
 * SLICE 1
-Bsp1 SP1 0 V = {vcm + theta1/2} + v(err1)/2
+Bsp1 SP1 0 V = {vcm + theta1/2} + (v(err1) + v(probe))/2
 Rsp1 SP1 INP1 160k
 Cin1p INP1 0 62.5f
-Bsn1 SN1 0 V = {vcm - theta1/2} - v(err1)/2
+Bsn1 SN1 0 V = {vcm - theta1/2} - (v(err1) + v(probe))/2
 Rsn1 SN1 INN1 160k
 Cin1n INN1 0 62.5f
 XC1 INP1 INN1 RP1 RN1 STROBE OUTP1 OUTN1 VDD 0 cmp
@@ -43,10 +49,10 @@ Cerr1 ERR1 0 1
 Rerr1 ERR1 0 1e12
 
 * SLICE 2
-Bsp2 SP2 0 V = {vcm + theta2/2} + v(err2)/2
+Bsp2 SP2 0 V = {vcm + theta2/2} + (v(err2) + v(probe))/2
 Rsp2 SP2 INP2 160k
 Cin2p INP2 0 62.5f
-Bsn2 SN2 0 V = {vcm - theta2/2} - v(err2)/2
+Bsn2 SN2 0 V = {vcm - theta2/2} - (v(err2) + v(probe))/2
 Rsn2 SN2 INN2 160k
 Cin2n INN2 0 62.5f
 XC2 INP2 INN2 RP2 RN2 STROBE OUTP2 OUTN2 VDD 0 cmp
@@ -57,10 +63,10 @@ Cerr2 ERR2 0 1
 Rerr2 ERR2 0 1e12
 
 * SLICE 3
-Bsp3 SP3 0 V = {vcm + theta3/2} + v(err3)/2
+Bsp3 SP3 0 V = {vcm + theta3/2} + (v(err3) + v(probe))/2
 Rsp3 SP3 INP3 160k
 Cin3p INP3 0 62.5f
-Bsn3 SN3 0 V = {vcm - theta3/2} - v(err3)/2
+Bsn3 SN3 0 V = {vcm - theta3/2} - (v(err3) + v(probe))/2
 Rsn3 SN3 INN3 160k
 Cin3n INN3 0 62.5f
 XC3 INP3 INN3 RP3 RN3 STROBE OUTP3 OUTN3 VDD 0 cmp
@@ -71,10 +77,10 @@ Cerr3 ERR3 0 1
 Rerr3 ERR3 0 1e12
 
 * SLICE 4
-Bsp4 SP4 0 V = {vcm + theta4/2} + v(err4)/2
+Bsp4 SP4 0 V = {vcm + theta4/2} + (v(err4) + v(probe))/2
 Rsp4 SP4 INP4 160k
 Cin4p INP4 0 62.5f
-Bsn4 SN4 0 V = {vcm - theta4/2} - v(err4)/2
+Bsn4 SN4 0 V = {vcm - theta4/2} - (v(err4) + v(probe))/2
 Rsn4 SN4 INN4 160k
 Cin4n INN4 0 62.5f
 XC4 INP4 INN4 RP4 RN4 STROBE OUTP4 OUTN4 VDD 0 cmp
@@ -85,10 +91,10 @@ Cerr4 ERR4 0 1
 Rerr4 ERR4 0 1e12
 
 * SLICE 5
-Bsp5 SP5 0 V = {vcm + theta5/2} + v(err5)/2
+Bsp5 SP5 0 V = {vcm + theta5/2} + (v(err5) + v(probe))/2
 Rsp5 SP5 INP5 160k
 Cin5p INP5 0 62.5f
-Bsn5 SN5 0 V = {vcm - theta5/2} - v(err5)/2
+Bsn5 SN5 0 V = {vcm - theta5/2} - (v(err5) + v(probe))/2
 Rsn5 SN5 INN5 160k
 Cin5n INN5 0 62.5f
 XC5 INP5 INN5 RP5 RN5 STROBE OUTP5 OUTN5 VDD 0 cmp
@@ -99,10 +105,10 @@ Cerr5 ERR5 0 1
 Rerr5 ERR5 0 1e12
 
 * SLICE 6
-Bsp6 SP6 0 V = {vcm + theta6/2} + v(err6)/2
+Bsp6 SP6 0 V = {vcm + theta6/2} + (v(err6) + v(probe))/2
 Rsp6 SP6 INP6 160k
 Cin6p INP6 0 62.5f
-Bsn6 SN6 0 V = {vcm - theta6/2} - v(err6)/2
+Bsn6 SN6 0 V = {vcm - theta6/2} - (v(err6) + v(probe))/2
 Rsn6 SN6 INN6 160k
 Cin6n INN6 0 62.5f
 XC6 INP6 INN6 RP6 RN6 STROBE OUTP6 OUTN6 VDD 0 cmp
@@ -113,10 +119,10 @@ Cerr6 ERR6 0 1
 Rerr6 ERR6 0 1e12
 
 * SLICE 7
-Bsp7 SP7 0 V = {vcm + theta7/2} + v(err7)/2
+Bsp7 SP7 0 V = {vcm + theta7/2} + (v(err7) + v(probe))/2
 Rsp7 SP7 INP7 160k
 Cin7p INP7 0 62.5f
-Bsn7 SN7 0 V = {vcm - theta7/2} - v(err7)/2
+Bsn7 SN7 0 V = {vcm - theta7/2} - (v(err7) + v(probe))/2
 Rsn7 SN7 INN7 160k
 Cin7n INN7 0 62.5f
 XC7 INP7 INN7 RP7 RN7 STROBE OUTP7 OUTN7 VDD 0 cmp
@@ -127,10 +133,10 @@ Cerr7 ERR7 0 1
 Rerr7 ERR7 0 1e12
 
 * SLICE 8
-Bsp8 SP8 0 V = {vcm + theta8/2} + v(err8)/2
+Bsp8 SP8 0 V = {vcm + theta8/2} + (v(err8) + v(probe))/2
 Rsp8 SP8 INP8 160k
 Cin8p INP8 0 62.5f
-Bsn8 SN8 0 V = {vcm - theta8/2} - v(err8)/2
+Bsn8 SN8 0 V = {vcm - theta8/2} - (v(err8) + v(probe))/2
 Rsn8 SN8 INN8 160k
 Cin8n INN8 0 62.5f
 XC8 INP8 INN8 RP8 RN8 STROBE OUTP8 OUTN8 VDD 0 cmp

@@ -10,6 +10,7 @@ from measure import rawfile
 
 THETA_MV = (-525.0, -375.0, -225.0, -75.0, 75.0, 225.0, 375.0, 525.0)
 LEVELS = len(THETA_MV) + 1
+SETTLE_CYCLES = 10  # power-up cycles ahead of the ramp, not judged
 MIN_CYCLES = 240
 RAMP_REACH_MV = 550.0
 
@@ -112,6 +113,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.ramp")
     parser.add_argument("--codes", action="store_true", help="list every cycle's word")
     parser.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/ramp.raw)")
+    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES,
+                        help="cycles before the ramp starts")
     args = parser.parse_args(argv)
 
     path = args.raw or os.path.join(os.environ["SIGNOFF_DIR"], "ramp.raw")
@@ -121,6 +124,7 @@ def main(argv=None):
         raw.vectors, ["time", "v(clk)", "v(vinp)", "v(vinn)", "v(vdd)"] + bit_names)
 
     inputs, words = ramp_samples(time, clk, vinp, vinn, vdd, bits)
+    inputs, words = inputs[args.settle:], words[args.settle:]
     check_ramp(inputs)
     faults = code_faults(inputs, words)
 
@@ -143,4 +147,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (ValueError, KeyError, OSError) as error:
+        sys.exit(f"ramp failed: {error}")

@@ -16,6 +16,8 @@ PERIOD = 31.25e-6
 SETTLE_CYCLES = 6
 STEPS_MV = (32.0, 16.0, 8.0, 4.0, 2.0, 1.0, 0.5)
 SPAN_MV = 64.0
+CHECK_MV = 10.0
+CHECK_PATTERN = (1, 1, 0, 0)  # probe above, above, below, below the found threshold
 LIMIT_MV = 45.0
 
 WINDOW_DELAY = 0.5e-6  # after CLK falls, once T is read
@@ -44,6 +46,11 @@ def decision_cycles():
     return list(range(first, first + len(STEPS_MV) + 1))
 
 
+def check_cycles():
+    first = decision_cycles()[-1] + 1
+    return list(range(first, first + len(CHECK_PATTERN)))
+
+
 def rise_time(cycle):
     return (cycle - 0.5) * PERIOD
 
@@ -53,13 +60,14 @@ def fall_time(cycle):
 
 
 def stop_time():
-    return fall_time(decision_cycles()[-1]) + TAIL
+    return fall_time(check_cycles()[-1]) + TAIL
 
 
 def schedule():
     """PWL points of the step source: each window integrates to one step, in V."""
     points = [(0.0, 0.0)]
-    for cycle, step in zip(decision_cycles(), STEPS_MV):
+    steps = STEPS_MV + (STEPS_MV[-1] / 2,)
+    for cycle, step in zip(decision_cycles(), steps):
         start = fall_time(cycle) + WINDOW_DELAY
         height = 1e-3 * step / (WINDOW + WINDOW_EDGE)
         points += [(start, 0.0), (start + WINDOW_EDGE, height),
@@ -68,21 +76,38 @@ def schedule():
     return points
 
 
+def probe_levels():
+    return [1e-3 * CHECK_MV * (1 if above else -1) for above in CHECK_PATTERN]
+
+
+def probe():
+    """PWL points of the offset added to every input for the check strobes, in V."""
+    points, level = [(0.0, 0.0)], 0.0
+    for cycle, value in zip(check_cycles(), probe_levels()):
+        if value != level:
+            start = fall_time(cycle - 1) + WINDOW_DELAY
+            points += [(start, level), (start + WINDOW, value)]
+            level = value
+    return points
+
+
 def saved_vectors():
-    names = ["v(clk)", "v(vdd)", "v(strobe)"]
+    names = ["v(clk)", "v(vdd)", "v(strobe)", "v(probe)"]
     for k in range(1, COUNT + 1):
         names += [f"v(outp{k})", f"v(outn{k})", f"v(q{k})", f"v(err{k})"]
     return names
 
 
 def deck_text(template, header, netlist):
-    pwl = " ".join(f"{time:.9g} {value:.9g}" for time, value in schedule())
+    def pwl(points):
+        return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+
     thetas = " ".join(f"theta{k}={1e-3 * theta:g}" for k, theta in enumerate(THETA_MV, 1))
     return Template(template).substitute(
         header=header, netlist=netlist, thetas=thetas,
         delay=f"{PERIOD / 2:.9g}", high=f"{PERIOD / 2 - 2e-9:.9g}", period=f"{PERIOD:.9g}",
-        schedule=pwl, saved=" ".join(saved_vectors()), tstep="50n",
-        tstop=f"{stop_time():.9g}", tmax=f"{MAX_STEP:.9g}", raw=RAW)
+        schedule=pwl(schedule()), probe=pwl(probe()), saved=" ".join(saved_vectors()),
+        tstep="50n", tstop=f"{stop_time():.9g}", tmax=f"{MAX_STEP:.9g}", raw=RAW)
 
 
 # RUN CHECKS
@@ -101,15 +126,15 @@ def check_span(time):
 
 # DECISIONS
 
-def strobe_windows(time, clk, strobe, vdd):
-    """Per decision cycle: CLK rise, STROBE rise, STROBE fall and CLK fall times."""
+def strobe_windows(time, clk, strobe, vdd, cycles):
+    """Per cycle: CLK rise, STROBE rise, STROBE fall and CLK fall times."""
     clock_rises = crossings(time, clk, vdd / 2, rising=True)
     clock_falls = crossings(time, clk, vdd / 2, rising=False)
     strobe_rises = crossings(time, strobe, vdd / 2, rising=True)
     strobe_falls = crossings(time, strobe, vdd / 2, rising=False)
 
     windows = []
-    for cycle in decision_cycles():
+    for cycle in cycles:
         if len(clock_rises) < cycle:
             raise RuntimeError(f"CLK rises only {len(clock_rises)} times")
         clock_rise = clock_rises[cycle - 1]
@@ -145,8 +170,9 @@ def decisions(time, outp, outn, vdd, windows):
     for step, (_, start, end, _) in enumerate(windows):
         level = at(time, vdd, start) / 2
         for index, (plus, minus) in enumerate(zip(outp, outn)):
+            where = f"comparator {index + 1} step {step} (strobe at {start * 1e6:.3f} us)"
             if at(time, plus, start) > level or at(time, minus, start) > level:
-                problems.append(f"comparator {index + 1} step {step}: output not reset")
+                problems.append(f"{where}: output not reset")
                 continue
             fired = (peak(time, plus, start, end) > level, peak(time, minus, start, end) > level)
             if fired == (True, False):
@@ -154,7 +180,7 @@ def decisions(time, outp, outn, vdd, windows):
             elif fired == (False, True):
                 table[index, step] = 0
             else:
-                problems.append(f"comparator {index + 1} step {step}: "
+                problems.append(f"{where}: "
                                 f"{'both outputs' if all(fired) else 'no output'} fired")
     if problems or np.any(table < 0):
         raise RuntimeError("stale or missing decisions: " + "; ".join(problems))
@@ -186,13 +212,28 @@ def cross_check(time, err, q, vdd, windows, points, row):
     """The bench's own ERR node and latch must agree with the rebuilt search."""
     for step, (clock_rise, _, _, clock_fall) in enumerate(windows):
         bench = 1e3 * at(time, err, clock_rise)
-        if abs(bench - points[step]) > ERR_TOLERANCE_MV:
+        if step < len(points) and abs(bench - points[step]) > ERR_TOLERANCE_MV:
             raise RuntimeError(f"step {step}: ERR node at {bench:.3f} mV, "
                                f"search at {points[step]:.3f} mV")
         latched = at(time, q, clock_fall) > at(time, vdd, clock_fall) / 2
         if int(latched) != row[step]:
             raise RuntimeError(f"step {step}: latch holds {int(latched)}, "
                                f"comparator decided {row[step]}")
+
+
+def check_decisions(time, err, windows, offset, row):
+    """After the search, ERR rests on the found threshold and the probe strobes must agree."""
+    for step, (clock_rise, _, _, _) in enumerate(windows):
+        bench = 1e3 * at(time, err, clock_rise)
+        if abs(bench - offset) > ERR_TOLERANCE_MV:
+            raise RuntimeError(f"check strobe {step}: ERR node at {bench:.3f} mV, "
+                               f"search ended at {offset:.3f} mV")
+    if [int(value) for value in row] != list(CHECK_PATTERN):
+        offsets = " ".join(f"{1e3 * level:+.0f}" for level in probe_levels())
+        read = " ".join(str(int(value)) for value in row)
+        expected = " ".join(map(str, CHECK_PATTERN))
+        raise RuntimeError(f"decisions {read} at {offsets} mV about the found threshold, "
+                           f"expected {expected}: the decision does not follow the input")
 
 
 def worst_error(thresholds):
@@ -202,26 +243,40 @@ def worst_error(thresholds):
 
 
 def evaluate(vectors):
-    """Thresholds (mV) and saturation flags from the raw file's vectors."""
-    time, clk, vdd, strobe = require(vectors, ["time", "v(clk)", "v(vdd)", "v(strobe)"])
+    """Thresholds (mV), saturation flags and failed checks from the raw file's vectors.
+
+    A stale decision or a bench node that disagrees with the search raises at once. A
+    comparator that fails its check strobes still gets its threshold, with the failure listed.
+    """
+    time, clk, vdd, strobe, probe_wave = require(
+        vectors, ["time", "v(clk)", "v(vdd)", "v(strobe)", "v(probe)"])
     check_span(time)
-    windows = strobe_windows(time, clk, strobe, vdd)
+    windows = strobe_windows(time, clk, strobe, vdd, decision_cycles() + check_cycles())
+    searched = len(decision_cycles())
+    for (clock_rise, _, _, _), level in zip(windows[searched:], probe_levels()):
+        if abs(at(time, probe_wave, clock_rise) - level) > 1e-3 * ERR_TOLERANCE_MV:
+            raise RuntimeError("probe source is off its level at a check strobe")
     outp = require(vectors, [f"v(outp{k})" for k in range(1, COUNT + 1)])
     outn = require(vectors, [f"v(outn{k})" for k in range(1, COUNT + 1)])
     latches = require(vectors, [f"v(q{k})" for k in range(1, COUNT + 1)])
     errs = require(vectors, [f"v(err{k})" for k in range(1, COUNT + 1)])
 
     table = decisions(time, outp, outn, vdd, windows)
-    thresholds, saturated = [], []
+    thresholds, saturated, failures = [], [], []
     for index, row in enumerate(table):
-        points, offset, edge = bisect(row)
+        points, offset, edge = bisect(row[:searched])
         try:
             cross_check(time, errs[index], latches[index], vdd, windows, points, row)
         except RuntimeError as error:
             raise RuntimeError(f"comparator {index + 1}: {error}") from None
+        if not edge:
+            try:
+                check_decisions(time, errs[index], windows[searched:], offset, row[searched:])
+            except RuntimeError as error:
+                failures.append(f"comparator {index + 1}: {error}")
         thresholds.append(THETA_MV[index] + offset)
         saturated.append(edge)
-    return thresholds, saturated
+    return thresholds, saturated, failures
 
 
 # RUN
@@ -245,7 +300,11 @@ def run(directory):
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     raw = run(directory)
-    thresholds, saturated = evaluate(raw.vectors)
+    thresholds, saturated, failures = evaluate(raw.vectors)
+    if failures:
+        for k, value in enumerate(thresholds, start=1):
+            print(f"comparator {k} searched to {value:.2f} mV")
+        raise RuntimeError("; ".join(failures))
 
     worst_index, worst = worst_error(thresholds)
     passed = all(abs(value - theta) <= LIMIT_MV for value, theta in zip(thresholds, THETA_MV))
@@ -259,10 +318,14 @@ def main():
             print(f"comparator {k} reached the edge of the +-{SPAN_MV:.0f} mV search")
     if not passed:
         listing = ", ".join(f"{value:.2f}" for value in thresholds)
-        print(f"sample {os.environ.get('SIGNOFF_SEED', '')} misses "
-              f"(worst comparator {worst_index}): thresholds {listing} mV")
+        sample = os.environ.get("SIGNOFF_SEED") or "without mismatch"
+        print(f"sample {sample} misses (worst comparator {worst_index}): "
+              f"thresholds {listing} mV")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        sys.exit(f"search failed: {error}")

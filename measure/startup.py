@@ -107,4 +107,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (ValueError, KeyError, OSError) as error:
+        sys.exit(f"startup failed: {error}")

@@ -54,16 +54,20 @@ def write_raw(path, vectors):
 
 # RAMP
 
-def ramp_vectors(thresholds_mv, cycles=240, start_mv=-597.5, step_mv=5.0, inverted=False):
-    """Ramp bench: the input steps while CLK is high, the word changes after each strobe."""
+def ramp_vectors(thresholds_mv, cycles=240, start_mv=-597.5, step_mv=5.0, inverted=False,
+                 settle=0):
+    """Ramp bench: the input steps while CLK is high, the word changes after each strobe.
+
+    The first settle cycles hold the first input with every bit high, as a string at 0 V would.
+    """
     time = np.linspace(0, (cycles + 1) * PERIOD, (cycles + 1) * 64 + 1)
     time = np.union1d(time, [c * PERIOD + offset for c in range(cycles + 1)
                              for offset in (-1e-9, 1e-9)])
-    inputs = start_mv + step_mv * np.arange(cycles)
+    inputs = start_mv + step_mv * np.maximum(np.arange(cycles) - settle, 0)
     rises = [(c - 0.5) * PERIOD for c in range(1, cycles + 1)]
 
     # the input moves a quarter cycle after each strobe, so a swapped edge reads the next value
-    steps = [(rise + PERIOD / 4, value) for rise, value in zip(rises[1:], inputs[1:])]
+    steps = [(rise + PERIOD / 4, value) for rise, value in zip(rises[:-1], inputs[1:])]
     differential = held(time, steps, start=inputs[0])
     vectors = {"time": time, "v(clk)": clock(time, cycles),
                "v(vinp)": 0.9 + 5e-4 * differential, "v(vinn)": 0.9 - 5e-4 * differential,
@@ -71,9 +75,10 @@ def ramp_vectors(thresholds_mv, cycles=240, start_mv=-597.5, step_mv=5.0, invert
     for k, threshold in enumerate(thresholds_mv, start=1):
         above = inputs > threshold
         bits = ~above if inverted else above
+        bits[:settle] = True
         changes = [(rise + 1e-6, VDD * bit) for rise, bit in zip(rises, bits)]
         vectors[f"v(t{k})"] = held(time, changes)
-    return vectors, inputs
+    return vectors, inputs[settle:]
 
 
 # STARTUP
@@ -113,6 +118,7 @@ def startup_vectors(cycles=20, ratio=0.1, dead=False, code=5, code_from=3, tap_o
 
 SETTLE = 6
 STEPS_MV = (32.0, 16.0, 8.0, 4.0, 2.0, 1.0, 0.5)
+CHECK_MV = (10.0, 10.0, -10.0, -10.0)
 STROBE_WIDTH = 300e-9
 
 
@@ -128,29 +134,53 @@ def search_points(offset_mv):
     return points, decisions
 
 
-def search_vectors(offsets_mv, unreset=None, silent=None, err_slip=None, stop=None):
-    """Search bench: CLK, STROBE, each comparator's outputs, latch and ERR node.
+def search_vectors(offsets_mv, unreset=None, silent=None, err_slip=None, stop=None,
+                   alternating=None):
+    """Search bench: CLK, STROBE, probe, each comparator's outputs, latch and ERR node.
 
     unreset = (comparator, step) leaves that step's fired output high from the step before;
     silent = (comparator, step) fires neither output, so the latch keeps its old value;
-    err_slip = (comparator, mV) offsets that ERR node; stop truncates the transient (s).
+    err_slip = (comparator, mV) offsets that ERR node; stop truncates the transient (s);
+    alternating = comparator that decides the opposite of its last decision whatever its input.
     """
-    decisions_cycles = SETTLE + 1 + len(STEPS_MV)
-    end = decisions_cycles * PERIOD + 2e-6
-    rises = [(c - 0.5) * PERIOD for c in range(1, decisions_cycles + 1)]
+    searched = len(STEPS_MV) + 1
+    cycles = SETTLE + searched + len(CHECK_MV)
+    end = cycles * PERIOD + 2e-6
+    rises = [(c - 0.5) * PERIOD for c in range(1, cycles + 1)]
     grid = np.arange(0, end + 1e-12, 25e-9)
     marks = [r + d for r in rises for d in (-2e-9, 0, 5e-9, 100e-9, 104e-9, STROBE_WIDTH,
                                             STROBE_WIDTH + 20e-9, STROBE_WIDTH + 24e-9)]
     time = np.union1d(grid, marks)
     time = time[time <= end]
 
-    vectors = {"time": time, "v(clk)": clock(time, decisions_cycles),
+    probe = [(0.0, 0.0)]
+    level = 0.0
+    for cycle, value in enumerate(CHECK_MV, start=SETTLE + searched + 1):
+        if value != level:
+            window = (cycle - 1) * PERIOD + 0.5e-6
+            probe += [(window, 1e-3 * level), (window + 1e-6, 1e-3 * value)]
+            level = value
+    probe.append((end, 1e-3 * level))
+
+    vectors = {"time": time, "v(clk)": clock(time, cycles),
                "v(vdd)": np.full_like(time, VDD),
                "v(strobe)": pulse(time, [(r + 2.5e-9, r + STROBE_WIDTH) for r in rises],
-                                  edge=5e-9)}
+                                  edge=5e-9),
+               "v(probe)": pwl(time, probe)}
     for index, offset in enumerate(offsets_mv, start=1):
         points, decisions = search_points(offset)
-        cycle_decisions = [True] * SETTLE + decisions
+        final = points[-1] + (-0.25 if decisions[-1] else 0.25)
+        checks = [final + value > offset for value in CHECK_MV]
+        cycle_decisions = [True] * SETTLE + decisions + checks
+        if alternating == index:
+            cycle_decisions = [cycle % 2 == 0 for cycle in range(cycles)]
+            points, final = search_points(0.0)[0], None
+            point = 0.0
+            for step, decision in enumerate(cycle_decisions[SETTLE:SETTLE + searched]):
+                points[step] = point
+                if step < len(STEPS_MV):
+                    point += -STEPS_MV[step] if decision else STEPS_MV[step]
+            final = points[-1] + (-0.25 if cycle_decisions[SETTLE + searched - 1] else 0.25)
         plus, minus, latch, err = [], [], [], [(0.0, 0.0)]
         for cycle, (rise, decision) in enumerate(zip(rises, cycle_decisions), start=1):
             step = cycle - SETTLE - 1
@@ -161,9 +191,10 @@ def search_vectors(offsets_mv, unreset=None, silent=None, err_slip=None, stop=No
                 fire_start = rise - 2e-6
             (plus if decision else minus).append((fire_start, fire_end))
             latch.append((rise + 150e-9, VDD * decision))
-            if 0 <= step < len(STEPS_MV):
+            if 0 <= step < searched:
+                following = points[step + 1] if step + 1 < searched else final
                 window = cycle * PERIOD + 0.5e-6
-                err += [(window, 1e-3 * points[step]), (window + 1.02e-6, 1e-3 * points[step + 1])]
+                err += [(window, 1e-3 * points[step]), (window + 1.02e-6, 1e-3 * following)]
         err.append((end, err[-1][1]))
         vectors[f"v(outp{index})"] = pulse(time, plus, edge=4e-9)
         vectors[f"v(outn{index})"] = pulse(time, minus, edge=4e-9)

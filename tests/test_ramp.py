@@ -1,0 +1,121 @@
+import numpy as np
+import pytest
+
+from measure import ramp
+from synthetic import THETA_MV, ramp_vectors, write_raw
+
+SHIFTS_MV = np.array([3.0, -7.0, 11.0, 0.4, -2.0, 8.0, -12.0, 1.7])
+
+
+def bracket_midpoint(inputs, threshold):
+    return 0.5 * (inputs[inputs <= threshold].max() + inputs[inputs > threshold].min())
+
+
+def analyse(vectors):
+    names = ["time", "v(clk)", "v(vinp)", "v(vinn)", "v(vdd)"] + [f"v(t{k})" for k in range(1, 9)]
+    time, clk, vinp, vinn, vdd, *bits = ramp.require(vectors, names)
+    return ramp.ramp_samples(time, clk, vinp, vinn, vdd, bits)
+
+
+def test_staircase_gives_shifted_transitions_and_no_faults():
+    thresholds = THETA_MV + SHIFTS_MV
+    vectors, inputs = ramp_vectors(thresholds)
+    read_inputs, words = analyse(vectors)
+
+    np.testing.assert_allclose(read_inputs, inputs, atol=1e-6)
+    assert ramp.code_faults(read_inputs, words)["total"] == 0
+    found = ramp.transitions(read_inputs, words)
+    expected = [bracket_midpoint(inputs, value) for value in thresholds]
+    np.testing.assert_allclose(found, expected, atol=1e-6)
+
+
+def test_transitions_sit_on_the_input_not_half_or_twice_it():
+    vectors, inputs = ramp_vectors(THETA_MV + SHIFTS_MV)
+    found = np.array(ramp.transitions(*analyse(vectors)))
+    assert np.all(np.abs(found - (THETA_MV + SHIFTS_MV)) <= 2.5 + 1e-9)
+
+
+def test_input_is_taken_at_the_strobe_not_at_the_read():
+    vectors, inputs = ramp_vectors(THETA_MV)
+    time, clk, vdd = vectors["time"], vectors["v(clk)"], vectors["v(vdd)"]
+    falls = ramp.crossings(time, clk, vdd / 2, rising=False)
+    differential = vectors["v(vinp)"] - vectors["v(vinn)"]
+    at_falls = 1e3 * ramp.at(time, differential, falls)
+    read_inputs, _ = analyse(vectors)
+    assert not np.allclose(at_falls[:len(read_inputs)], read_inputs)
+    np.testing.assert_allclose(read_inputs, inputs, atol=1e-6)
+
+
+def test_inverted_polarity_is_counted_as_faults():
+    vectors, _ = ramp_vectors(THETA_MV, inverted=True)
+    faults = ramp.code_faults(*analyse(vectors))
+    assert faults["bubbles"] > 0
+    assert faults["decreases"] > 0
+    assert faults["total"] > 0
+
+
+def test_bubble_and_missing_code_are_counted():
+    inputs = np.arange(9) * 150.0 - 600.0
+    words = np.array([[1] * code + [0] * (8 - code) for code in range(9)])
+    assert ramp.code_faults(inputs, words)["total"] == 0
+
+    words[4] = [1, 1, 0, 1, 0, 0, 0, 0]
+    faults = ramp.code_faults(inputs, words)
+    assert faults["bubbles"] == 1
+    assert faults["missing"] == [4]
+    assert faults["total"] == 2
+
+
+def test_stuck_comparator_has_no_transition_and_fails():
+    thresholds = THETA_MV.copy()
+    thresholds[7] = 900.0
+    vectors, _ = ramp_vectors(thresholds)
+    inputs, words = analyse(vectors)
+    assert ramp.transitions(inputs, words)[7] is None
+    assert ramp.code_faults(inputs, words)["missing"] == [8]
+
+
+def test_short_ramp_raises():
+    vectors, _ = ramp_vectors(THETA_MV, cycles=120)
+    inputs, _ = analyse(vectors)
+    with pytest.raises(ValueError):
+        ramp.check_ramp(inputs)
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    vectors, inputs = ramp_vectors(THETA_MV + SHIFTS_MV, cycles=250, settle=10)
+    write_raw(tmp_path / "ramp.raw", vectors)
+    ramp.main(["--raw", str(tmp_path / "ramp.raw"), "--codes"])
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert figures["code_faults"] == "0"
+    assert set(figures) == {"code_faults"} | {f"transition_{k}_mv" for k in range(1, 9)}
+    assert sum(line.startswith("cycle") for line in lines) == 240
+    expected = [bracket_midpoint(inputs, value) for value in THETA_MV + SHIFTS_MV]
+    found = [float(figures[f"transition_{k}_mv"]) for k in range(1, 9)]
+    np.testing.assert_allclose(found, expected, atol=0.01)
+
+
+def test_power_up_cycles_are_not_judged_but_would_fail(tmp_path, capsys):
+    vectors, _ = ramp_vectors(THETA_MV, cycles=250, settle=10)
+    write_raw(tmp_path / "ramp.raw", vectors)
+    ramp.main(["--raw", str(tmp_path / "ramp.raw")])
+    assert "code_faults = 0" in capsys.readouterr().out
+    ramp.main(["--raw", str(tmp_path / "ramp.raw"), "--settle", "0"])
+    assert "code_faults = 0" not in capsys.readouterr().out
+
+
+def test_missing_vector_raises(tmp_path):
+    vectors, _ = ramp_vectors(THETA_MV, cycles=250, settle=10)
+    del vectors["v(t3)"]
+    write_raw(tmp_path / "ramp.raw", vectors)
+    with pytest.raises(ValueError, match="v\\(t3\\)"):
+        ramp.main(["--raw", str(tmp_path / "ramp.raw")])
+
+
+def test_nan_raises(tmp_path):
+    vectors, _ = ramp_vectors(THETA_MV, cycles=250, settle=10)
+    vectors["v(vinp)"][500] = np.nan
+    write_raw(tmp_path / "ramp.raw", vectors)
+    with pytest.raises(ValueError):
+        ramp.main(["--raw", str(tmp_path / "ramp.raw")])
