@@ -87,7 +87,7 @@ XP525 STROBESOURCE VDD case theta=0.525 first=0.375 second=0.530
 
 * CHARGE PER DECISION
 * Comparator supply only, over the second strobe and its reset edge.
-.meas tran charge_per_decision_fc integ i(v.xp75.vmeter) from=31u to=48u
-.meas tran charge_fc param='-1e15*charge_per_decision_fc'
+.meas tran supply_charge integ i(v.xp75.vmeter) from=31u to=48u
+.meas tran charge_per_decision_fc param='1e15*supply_charge'
 
 .end
