@@ -83,6 +83,9 @@ CT6 T6 0 10f
 CT7 T7 0 10f
 CT8 T8 0 10f
 
+* Gear integration: trapezoidal steps ring in the source currents, and the positive part of a
+* ringing current would be counted as delivered charge.
+.option method=gear
 .tran 0.1u {tstop + 1u} 0 0.5u
 .control
 run

@@ -3,15 +3,15 @@
 .include ${netlist}
 .param ${thetas}
 
-* SUPPLY AND REFERENCES
-Vdd VDD 0 {vdd}
-Vrefp REFP_SRC 0 {vrefp}
+* SUPPLY AND REFERENCES (power-up from 0 V in 1 us, so the latches need no operating point)
+Vdd VDD 0 pwl(0 0 1u {vdd})
+Vrefp REFP_SRC 0 pwl(0 0 1u {vrefp})
 Rrefp REFP_SRC VREFP 1k
 Crefp VREFP 0 10p
-Vrefn REFN_SRC 0 {vrefn}
+Vrefn REFN_SRC 0 pwl(0 0 1u {vrefn})
 Rrefn REFN_SRC VREFN 1k
 Crefn VREFN 0 10p
-Vvcm VCM_SRC 0 {vcm}
+Vvcm VCM_SRC 0 pwl(0 0 1u {vcm})
 Rvcm VCM_SRC VCM 1k
 Cvcm VCM 0 10p
 

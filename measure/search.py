@@ -1,5 +1,6 @@
 """Binary search of the eight comparator thresholds, one transient per mismatch sample."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -34,6 +35,8 @@ RAW = "search.raw"
 LOG = "search.log"
 
 COUNT = len(THETA_MV)
+SHARED_OHMS = "20k"  # per side, the quantizer's own input network
+SHARED_FARADS = "0.5p"
 LOG_FAULTS = re.compile(r"error|fail|abort|timestep too small|singular|could not find|"
                         r"no such vector|not converge|interrupted", re.IGNORECASE)
 
@@ -108,6 +111,52 @@ def deck_text(template, header, netlist):
         delay=f"{PERIOD / 2:.9g}", high=f"{PERIOD / 2 - 2e-9:.9g}", period=f"{PERIOD:.9g}",
         schedule=pwl(schedule()), probe=pwl(probe()), saved=" ".join(saved_vectors()),
         tstep="50n", tstop=f"{stop_time():.9g}", tmax=f"{MAX_STEP:.9g}", raw=RAW)
+
+
+# SHARED INPUT
+
+SLICE_INPUT = re.compile(r"(Bs[pn]|Rs[pn])\d+ |Cin\d+[pn] ")
+SLICE_COMPARATOR = re.compile(r"^(XC(\d+)) INP\2 INN\2 ")
+
+
+def shared_deck_text(template, header, netlist, k):
+    """The search deck with all eight comparators on one input, driven around theta_k.
+
+    Each slice's private source and one-eighth network is removed and its comparator moved
+    onto INP and INN, which comparator k's ERR node and the probe drive through the
+    quantizer's own 20 kOhm and 0.5 pF per side.
+    """
+    text = deck_text(template, header, netlist)
+    block = [
+        "* SHARED INPUT",
+        f"* Comparator {k}'s search moves the one input that every comparator hangs on.",
+        f"Bsp SP 0 V = {{vcm + theta{k}/2}} + (v(err{k}) + v(probe))/2",
+        f"Rsp SP INP {SHARED_OHMS}",
+        f"Cinp INP 0 {SHARED_FARADS}",
+        f"Bsn SN 0 V = {{vcm - theta{k}/2}} - (v(err{k}) + v(probe))/2",
+        f"Rsn SN INN {SHARED_OHMS}",
+        f"Cinn INN 0 {SHARED_FARADS}",
+        ""]
+
+    lines, removed, moved, saves = [], 0, 0, 0
+    for number, line in enumerate(text.splitlines()):
+        if number == 0:
+            line = f"* Threshold search of comparator {k} with all eight on one input"
+        elif SLICE_INPUT.match(line):
+            removed += 1
+            continue
+        elif SLICE_COMPARATOR.match(line):
+            line = SLICE_COMPARATOR.sub(r"\1 INP INN ", line)
+            moved += 1
+        elif line.startswith("save "):
+            line += " v(inp) v(inn)"
+            saves += 1
+        if line == "* SLICE 1":
+            lines += block
+        lines.append(line)
+    if (removed, moved, saves) != (6 * COUNT, COUNT, 1) or block[0] not in lines:
+        raise ValueError(f"search template does not hold {COUNT} slices with private inputs")
+    return "\n".join(lines) + "\n"
 
 
 # RUN CHECKS
@@ -242,12 +291,8 @@ def worst_error(thresholds):
     return index + 1, errors[index]
 
 
-def evaluate(vectors):
-    """Thresholds (mV), saturation flags and failed checks from the raw file's vectors.
-
-    A stale decision or a bench node that disagrees with the search raises at once. A
-    comparator that fails its check strobes still gets its threshold, with the failure listed.
-    """
+def read_decisions(vectors):
+    """Strobe windows and every comparator's decisions, with the waves the checks need."""
     time, clk, vdd, strobe, probe_wave = require(
         vectors, ["time", "v(clk)", "v(vdd)", "v(strobe)", "v(probe)"])
     check_span(time)
@@ -260,33 +305,68 @@ def evaluate(vectors):
     outn = require(vectors, [f"v(outn{k})" for k in range(1, COUNT + 1)])
     latches = require(vectors, [f"v(q{k})" for k in range(1, COUNT + 1)])
     errs = require(vectors, [f"v(err{k})" for k in range(1, COUNT + 1)])
+    return time, vdd, windows, decisions(time, outp, outn, vdd, windows), latches, errs
 
-    table = decisions(time, outp, outn, vdd, windows)
+
+def search_one(time, vdd, windows, row, latch, err, k):
+    """Offset from theta_k (mV), saturation flag and check failure (or None) of comparator k."""
+    searched = len(decision_cycles())
+    points, offset, edge = bisect(row[:searched])
+    try:
+        cross_check(time, err, latch, vdd, windows, points, row)
+    except RuntimeError as error:
+        raise RuntimeError(f"comparator {k}: {error}") from None
+    failure = None
+    if not edge:
+        try:
+            check_decisions(time, err, windows[searched:], offset, row[searched:])
+        except RuntimeError as error:
+            failure = f"comparator {k}: {error}"
+    return offset, edge, failure
+
+
+def evaluate(vectors):
+    """Thresholds (mV), saturation flags and failed checks from the raw file's vectors.
+
+    A stale decision or a bench node that disagrees with the search raises at once. A
+    comparator that fails its check strobes still gets its threshold, with the failure listed.
+    """
+    time, vdd, windows, table, latches, errs = read_decisions(vectors)
     thresholds, saturated, failures = [], [], []
     for index, row in enumerate(table):
-        points, offset, edge = bisect(row[:searched])
-        try:
-            cross_check(time, errs[index], latches[index], vdd, windows, points, row)
-        except RuntimeError as error:
-            raise RuntimeError(f"comparator {index + 1}: {error}") from None
-        if not edge:
-            try:
-                check_decisions(time, errs[index], windows[searched:], offset, row[searched:])
-            except RuntimeError as error:
-                failures.append(f"comparator {index + 1}: {error}")
+        offset, edge, failure = search_one(time, vdd, windows, row, latches[index],
+                                           errs[index], index + 1)
+        if failure:
+            failures.append(failure)
         thresholds.append(THETA_MV[index] + offset)
         saturated.append(edge)
     return thresholds, saturated, failures
 
 
+def evaluate_shared(vectors, k):
+    """Threshold (mV), saturation flag and check failure of comparator k on the shared input.
+
+    Every comparator must decide at every strobe, since the others' kick is what the mode
+    measures, but only comparator k is searched and checked against its ERR node and latch.
+    """
+    time, vdd, windows, table, latches, errs = read_decisions(vectors)
+    offset, edge, failure = search_one(time, vdd, windows, table[k - 1], latches[k - 1],
+                                       errs[k - 1], k)
+    return THETA_MV[k - 1] + offset, edge, failure, table
+
+
 # RUN
 
-def run(directory):
+def run(directory, shared=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     for name in (DECK, RAW, LOG):
         (directory / name).unlink(missing_ok=True)
-    (directory / DECK).write_text(deck_text(TEMPLATE.read_text(), header, netlist))
+    if shared:
+        text = shared_deck_text(TEMPLATE.read_text(), header, netlist, shared)
+    else:
+        text = deck_text(TEMPLATE.read_text(), header, netlist)
+    (directory / DECK).write_text(text)
 
     with open(directory / LOG, "w") as log:
         status = subprocess.run(["ngspice", "-b", DECK], cwd=directory, stdout=log,
@@ -297,8 +377,30 @@ def run(directory):
     return rawfile.read(directory / RAW)
 
 
-def main():
+def main_shared(directory, k):
+    threshold, edge, failure, table = evaluate_shared(run(directory, k).vectors, k)
+    for index, row in enumerate(table, start=1):
+        if index != k:
+            print(f"comparator {index} decided {''.join(str(value) for value in row)}")
+    if failure:
+        print(f"comparator {k} searched to {threshold:.2f} mV on the shared input")
+        raise RuntimeError(failure)
+
+    print(f"shared_threshold_{k}_mv = {threshold:.2f}")
+    if edge:
+        print(f"comparator {k} reached the edge of the +-{SPAN_MV:.0f} mV search")
+    return 0
+
+
+def main(arguments=()):
+    parser = argparse.ArgumentParser(prog="python -m measure.search")
+    parser.add_argument("--shared", type=int, metavar="K", choices=range(1, COUNT + 1),
+                        help="search threshold K with all eight comparators on one input")
+    options = parser.parse_args(arguments)
     directory = Path(os.environ["SIGNOFF_DIR"])
+    if options.shared:
+        return main_shared(directory, options.shared)
+
     raw = run(directory)
     thresholds, saturated, failures = evaluate(raw.vectors)
     if failures:
@@ -326,6 +428,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (RuntimeError, ValueError, KeyError, OSError) as error:
         sys.exit(f"search failed: {error}")

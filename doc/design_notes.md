@@ -40,3 +40,45 @@ Failures met while designing, with their cause and fix.
   with 193, 194, 153 and 156 fF, 1.25 pC a cycle or about 72 nW at tt, against 30 nW in the
   plan's budget. The sizes are at the minimum that leaves room for half-size dummies (0.84 um
   a unit), so the overrun is carried inside the 0.4 uW limit.
+
+## Output latch and DONE
+
+- **DONE came before the decisions.** The first latch raised DEC = S.Q + R.QB. When STROBE
+  fires, both comparator outputs first rise together to about 0.6 V, and a latch that already
+  held Q = 1 saw S.Q true at once. DONE then ended STROBE about 4 ns after it rose, the
+  comparators were reset mid-decision, and the codes alternated from cycle to cycle. The latch
+  is now set only when S reads high and R reads low (and reset the other way), through
+  inverters on both inputs and two NAND requests, so a common-mode rise read either way does
+  nothing, and DEC is an OAI22 of the requests and the latch outputs.
+
+## Comparator
+
+- **The output latch's load decided the comparator.** With OUTP and OUTN wired straight to the
+  first NOR latch, whose input capacitance depends on its stored state, decisions alternated
+  from strobe to strobe. Each latch node now drives only a two-inverter buffer inside the cell,
+  whose first stage trips high.
+- **The first cut had almost no input gain (attempt 1).** It was a Lewis-Gray style latch over
+  four triode input devices, latch nodes reset low and a PMOS strobe switch above. The latch
+  decided within 2 to 3 ns while X and Y were still below 0.1 V, so the input-to-(X - Y) gain
+  was about 0.05 and the latch NMOS threshold mismatch, which adds straight to X - Y, set the
+  offset. A scratch mismatch run gave about 220 mV sigma, and 75 mV of overdrive was not
+  enough at tt in the whole quantizer. It also decided wrongly at ff_hot.
+- **Latch reset high with NMOS strobe switches (attempt 2, scratch only).** X rose only 0.07 V
+  and the offset was still about 80 mV sigma (later re-estimated near 400 mV with 6 samples).
+- **Double-tail with integration nodes (attempt 3, now in use).** The four input devices keep
+  their sources at VSS and discharge two precharged nodes (DX, DY) through long strobe
+  switches. A kit MIM capacitor on each integration node lets X charge high enough that the
+  input devices leave triode before the second stage fires. Without that capacitor X rose only
+  0.15 V and the offset exceeded 80 mV. Minimum-length strobe switches nearly doubled the
+  offset (13 mV against 8 mV), so they are L = 2 um. Scratch mismatch runs at tt (+75 mV,
+  staircase of 2 mV steps) gave 4.1 mV sigma with 16 um2 second-stage PMOS (24 samples) and
+  7.1 mV with 8 um2 (16 samples). The 16 um2 version drew about 600 fC a decision, which puts
+  the whole quantizer over 0.4 uW, so the 8 um2 version is used (about 500 fC).
+- **Integration charge.** Most of the charge per decision is the integration nodes and the
+  input devices' channel on X and Y. A gate now opens the strobe switches as soon as an output
+  rises, which saved under 5 %, because the second stage fires only after DX and DY have
+  fallen well below VDD - |Vtp|.
+- **Threshold at +-525 mV moves about 37 mV toward zero.** Seen in scratch runs at tt and
+  ss_cold with no mismatch. The cause is not separated yet. It is not gain compression, because
+  at the threshold the input and reference gates carry exactly the same voltages. The most
+  likely cause is the unequal recovery of the kicked input (160 kOhm) and the floating tap.
