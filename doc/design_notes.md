@@ -82,3 +82,11 @@ Failures met while designing, with their cause and fix.
   ss_cold with no mismatch. The cause is not separated yet. It is not gain compression, because
   at the threshold the input and reference gates carry exactly the same voltages. The most
   likely cause is the unequal recovery of the kicked input (160 kOhm) and the floating tap.
+
+## Decision pulse
+
+- **The comparator outputs stood for about 1 ns.** DONE ended STROBE within half a ns of the
+  last decision, and the comparators reset at once. The latches caught it, but a transient
+  with coarse steps could step over the whole pulse, and the search then read "no output
+  fired". STROBE and the reset request now follow a delayed copy of the DONE latch (a starved
+  stage with a 9 um2 MIM load), so the decisions stand for several ns.
