@@ -1,0 +1,66 @@
+# Recorded runs
+
+Runs made outside CI, with the command that made each. All are on the schematic (no layout is
+drawn yet), with no mismatch unless a line says otherwise.
+
+## Ramp transitions against the search thresholds (R1)
+
+Commands, at tt:
+
+    signoff sim signoff/quantizer.toml ramp --corner tt
+    signoff sim signoff/quantizer.toml search --corner tt --samples 0
+
+The ramp gave 0 code faults. Each ramp transition is the middle of its 5 mV bracket, so it is
+known to +-2.5 mV.
+
+| comparator | theta (mV) | ramp transition (mV) | search threshold (mV) | ramp - search (mV) |
+|---|---|---|---|---|
+| 1 | -525 | -500.0 | -484.75 | -15.25 |
+| 2 | -375 | -355.0 | -351.25 | -3.75 |
+| 3 | -225 | -215.0 | -217.25 | +2.25 |
+| 4 | -75 | -70.0 | -66.75 | -3.25 |
+| 5 | +75 | +70.0 | +66.75 | +3.25 |
+| 6 | +225 | +215.0 | +217.25 | -2.25 |
+| 7 | +375 | +355.0 | +355.25 | -0.25 |
+| 8 | +525 | +500.0 | +484.75 | +15.25 |
+
+The inner six agree within the bracket and a millivolt or two. The +-525 mV thresholds do not:
+the whole quantizer puts them 15 mV further out than the one-eighth-share search. Case S1
+below shows the cause.
+
+## Shared-input search against the one-eighth share (S1)
+
+The shared mode bisects threshold K on all eight comparators hung on one input (20 kOhm and
+0.5 pF per side). It was run with the header and netlist that the tt search above wrote:
+
+    SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... .venv/bin/python -m measure.search --shared K
+
+| K | theta (mV) | one-eighth share (mV) | shared input (mV) | shared - one-eighth (mV) |
+|---|---|---|---|---|
+| 5 | +75 | +66.75 | +71.25 | +4.50 |
+| 8 | +525 | +484.75 | +497.75 | +13.00 |
+
+Both differences exceed the 3 mV that the plan allows, so the case holds. The shared result at
++525 mV also lands within the ramp's bracket (+500 mV). The slow corners and ff_hot were not run
+in the shared mode. The one-eighth search at ss_cold stopped in its check strobes (comparators
+1 and 7 did not follow +-10 mV about their found thresholds), so no comparison exists there.
+
+## Taps at ss_cold (R3)
+
+    signoff sim signoff/quantizer.toml taps --corner ss_cold
+
+| figure | value |
+|---|---|
+| tap_error_mv (worst tap against Eq. 13) | 0.45 |
+| worst differential reference error | 1.56 mV (comparators 2 and 7) |
+| B2 excursion during the strobe, +-75 mV taps | 6.5 mV |
+
+The B2 excursion misses the plan's 1 mV. With the first comparator it was 0.25 mV. The double-tail
+comparator kicks its reference inputs much harder, and the VCM switch, although it settles B2
+well within 1 us, does not hold it during the kick. This adds to the threshold error budget.
+
+## Seconds per simulated cycle (R9)
+
+The tt ramp above took 17 min 51 s of wall time for 250 clock cycles, about 4.3 s a cycle, on
+one core while two to five other ngspice runs shared the machine. The plan assumed 1 to 3 s.
+A whole-quantizer run spends about 12 s expanding subcircuits and parsing before its transient.
