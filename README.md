@@ -29,11 +29,11 @@ build/signoff/quantizer/spec/table.md after a run.
 |---|---|---|---|---|
 | ramp codes, typical | 0 faults | 0 | ramp, tt | met |
 | ramp codes, every corner | 0 faults | RAMP_CORNERS | ramp, ss_cold, ss_hot, ff_hot | RAMP_STATUS |
-| tap settling | 3 mV | 0.63 mV | taps, ff_hot | met |
+| tap settling | 3 mV | 2.66 mV | taps, ff_hot | met |
 | start-up | 16 cycles | 8, 7, 8, 9 | startup, tt, ss_hot, ss_cold, ff_hot | met |
 | threshold error | 45 mV | 40.25 mV with no mismatch at tt; the ss_cold search stops | search, tt and ss_cold, no mismatch | pending |
-| decision time, 5 mV | 2 us | 0.0087 us | comparator, ss_cold | met |
-| power | 0.4 uW | 0.374 uW (phase generator 0.127) | power, tt | met |
+| decision time, 5 mV | 2 us | 0.0091 us | comparator, ss_cold | met |
+| power | 0.4 uW | 0.394 uW (phase generator 0.144) | power, tt | met |
 | model agreement | 8 mV | not built | model | pending |
 | SQNR | 85 dB | not built | search (model) | pending |
 | encoder rows | | not built | encoder, flow | pending |

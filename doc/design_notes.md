@@ -90,3 +90,15 @@ Failures met while designing, with their cause and fix.
   with coarse steps could step over the whole pulse, and the search then read "no output
   fired". STROBE and the reset request now follow a delayed copy of the DONE latch (a starved
   stage with a 9 um2 MIM load), so the decisions stand for several ns.
+
+## Simulation accuracy
+
+- **Isolated wrong codes at ss_hot and ff_hot were a time-step artefact.** The first ramps at
+  those corners gave 4 and 2 code faults, each a single cycle in which a comparator with
+  30 to 300 mV of overdrive latched the wrong way. With ngspice's default trtol of 7 the solver
+  took steps of about 1 ns across a whole decision. A 40-cycle ramp at ss_hot around 200 mV
+  gave one such fault with the default and none with trtol=1, which now applies to every
+  simulation, at about twice the run time.
+- **Tap error against Eq. 13 at ff_hot rose from 0.6 to 2.7 mV** between the run before the
+  DONE delay and trtol=1 and the run after them. Every tap moved about 2 mV the same way. The
+  cause is not separated yet, and the row (3 mV) is still met.

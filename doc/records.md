@@ -22,10 +22,10 @@ known to +-2.5 mV.
 | 5 | +75 | +70.0 | +66.75 | +3.25 |
 | 6 | +225 | +215.0 | +217.25 | -2.25 |
 | 7 | +375 | +355.0 | +355.25 | -0.25 |
-| 8 | +525 | +500.0 | +484.75 | +15.25 |
+| 8 | +525 | +495.0 | +484.75 | +10.25 |
 
 The inner six agree within the bracket and a millivolt or two. The +-525 mV thresholds do not:
-the whole quantizer puts them 15 mV further out than the one-eighth-share search. Case S1
+the whole quantizer puts them 10 to 15 mV further out than the one-eighth-share search. Case S1
 below shows the cause.
 
 ## Shared-input search against the one-eighth share (S1)
@@ -41,7 +41,7 @@ The shared mode bisects threshold K on all eight comparators hung on one input (
 | 8 | +525 | +484.75 | +497.75 | +13.00 |
 
 Both differences exceed the 3 mV that the plan allows, so the case holds. The shared result at
-+525 mV also lands within the ramp's bracket (+500 mV). The slow corners and ff_hot were not run
++525 mV (+497.75 mV) lies 0.25 mV outside the ramp's bracket of 492.5 to 497.5 mV. The slow corners and ff_hot were not run
 in the shared mode. The one-eighth search at ss_cold stopped in its check strobes (comparators
 1 and 7 did not follow +-10 mV about their found thresholds), so no comparison exists there.
 
