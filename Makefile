@@ -8,7 +8,7 @@ RAMP_DIR := build/signoff/quantizer.sim.ramp/spec/ramp/tt
 $(PYTHON): requirements.txt
 	python3 -m venv .venv
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
-	touch $(PYTHON)
+	touch -h $(PYTHON)
 
 # RAMP AT TYPICAL, CODES PRINTED
 demo: $(PYTHON)
