@@ -28,7 +28,7 @@ build/signoff/quantizer/spec/table.md after a run.
 | row | limit | figure | bench, corner | status |
 |---|---|---|---|---|
 | ramp codes, typical | 0 faults | 0 | ramp, tt | met |
-| ramp codes, every corner | 0 faults | RAMP_CORNERS | ramp, ss_cold, ss_hot, ff_hot | RAMP_STATUS |
+| ramp codes, every corner | 0 faults | 0, 0, 0 | ramp, ss_cold, ss_hot, ff_hot | met |
 | tap settling | 3 mV | 2.66 mV | taps, ff_hot | met |
 | start-up | 16 cycles | 8, 7, 8, 9 | startup, tt, ss_hot, ss_cold, ff_hot | met |
 | threshold error | 45 mV | 40.25 mV with no mismatch at tt; the ss_cold search stops | search, tt and ss_cold, no mismatch | pending |

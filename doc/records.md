@@ -64,3 +64,7 @@ well within 1 us, does not hold it during the kick. This adds to the threshold e
 The tt ramp above took 17 min 51 s of wall time for 250 clock cycles, about 4.3 s a cycle, on
 one core while two to five other ngspice runs shared the machine. The plan assumed 1 to 3 s.
 A whole-quantizer run spends about 12 s expanding subcircuits and parsing before its transient.
+
+With trtol=1 (now in every simulation), the ss_hot and ff_hot ramps each took about 31 min of
+wall time, run side by side with other simulations, about 7.5 s a cycle. Both gave 0 code
+faults. The ss_cold ramp gave 0 code faults with the default trtol.
