@@ -31,7 +31,7 @@ build/signoff/quantizer/spec/table.md after a run.
 | ramp codes, every corner | 0 faults | 0, 0, 0 | ramp, ss_cold, ss_hot, ff_hot | met |
 | tap settling | 3 mV | 2.66 mV | taps, ff_hot | met |
 | start-up | 16 cycles | 8, 7, 8, 9 | startup, tt, ss_hot, ss_cold, ff_hot | met |
-| threshold error | 45 mV | 40.25 mV with no mismatch at tt; the ss_cold search stops | search, tt and ss_cold, no mismatch | pending |
+| threshold error | 45 mV | 40.25 mV with no mismatch at tt; 51.75 mV worst of 30 mismatch samples at ss_cold (4 miss) | search, tt no mismatch; search, ss_cold, 30 samples | pending |
 | decision time, 5 mV | 2 us | 0.0091 us | comparator, ss_cold | met |
 | power | 0.4 uW | 0.394 uW (phase generator 0.144) | power, tt | met |
 | model agreement | 8 mV | not built | model | pending |

@@ -42,8 +42,18 @@ The shared mode bisects threshold K on all eight comparators hung on one input (
 
 Both differences exceed the 3 mV that the plan allows, so the case holds. The shared result at
 +525 mV (+497.75 mV) lies 0.25 mV outside the ramp's bracket of 492.5 to 497.5 mV. The slow corners and ff_hot were not run
-in the shared mode. The one-eighth search at ss_cold stopped in its check strobes (comparators
-1 and 7 did not follow +-10 mV about their found thresholds), so no comparison exists there.
+in the shared mode. A nominal one-eighth search at ss_cold, run once outside CI, stopped in its check strobes
+(comparators 1 and 7 did not follow +-10 mV about their found thresholds), so no comparison
+exists there. The mismatch samples of the CI run at ss_cold did not stop (next section).
+
+## Search with mismatch at ss_cold (CI)
+
+    signoff run signoff/quantizer.toml    # bench search, corner ss_cold, 30 mismatch samples, schematic
+
+26 of the 30 samples pass. Samples 1, 15, 17 and 23 miss; the worst is sample 23, whose
+comparator 1 sits at -473.25 mV, 51.75 mV from its -525 mV threshold; sample 1's comparator 8
+sits at +476.75 mV (48.25 mV off). As at tt, the misses are the +-525 mV thresholds pulled
+toward zero. The same run's ss_hot samples are in its log (build/signoff/quantizer/).
 
 ## Taps at ss_cold (R3)
 
