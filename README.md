@@ -20,8 +20,9 @@ Section IV.A, Eq. 10 to 14). The aim is under 0.4 uW in all.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), with estimated wire loads,
-made by `signoff sim signoff/quantizer.toml BENCH --corner CORNER`, the same benches and corners
-that `signoff run signoff/quantizer.toml` runs in CI. The limits are the specification's.
+made by `signoff run signoff/quantizer.toml` in CI (the bench and corner are named in each row),
+except the start-up figures at ss_cold, ss_hot and ff_hot and the search at tt with no mismatch,
+which come from `signoff sim signoff/quantizer.toml BENCH --corner CORNER`. The limits are the specification's.
 signoff/pending lists every row that is not met, with its reason. CI's own figures are in
 build/signoff/quantizer/spec/table.md after a run.
 
@@ -30,17 +31,21 @@ build/signoff/quantizer/spec/table.md after a run.
 | ramp codes, typical | 0 faults | 0 | ramp, tt | met |
 | ramp codes, every corner | 0 faults | 0, 0, 0 | ramp, ss_cold, ss_hot, ff_hot | met |
 | tap settling | 3 mV | 2.66 mV | taps, ff_hot | met |
-| start-up | 16 cycles | 8, 7, 8, 9 | startup, tt, ss_hot, ss_cold, ff_hot | met |
-| threshold error | 45 mV | 40.25 mV with no mismatch at tt; 51.75 mV worst of 30 mismatch samples at ss_cold (4 miss) | search, tt no mismatch; search, ss_cold, 30 samples | pending |
+| start-up | 16 cycles | 7, 7, 7, 7 | startup, tt (CI); ss_cold, ss_hot, ff_hot (signoff sim) | met |
+| threshold error | 45 mV | 51.75 mV, worst of 30 mismatch samples at ss_cold (4 miss); 40.75 mV at ss_hot (none miss); 40.25 mV with no mismatch at tt | search, ss_cold and ss_hot, 30 samples each; search, tt, no mismatch (signoff sim) | pending |
 | decision time, 5 mV | 2 us | 0.0091 us | comparator, ss_cold | met |
 | power | 0.4 uW | 0.394 uW (phase generator 0.144) | power, tt | met |
 | model agreement | 8 mV | not built | model | pending |
 | SQNR | 85 dB | not built | search (model) | pending |
 | encoder rows | | not built | encoder, flow | pending |
 
-Project rows on the phase generator (at every corner, worst shown): STROBE falls 14.8 ns before PH2
-ends (limit 10 ns), the non-overlap times are 15.4 and 15.4 ns (limit 10 ns), all at ff_hot, and
-PH1 lasts 15.6 us (limit 1 us), from `signoff sim signoff/quantizer.toml phasegen`.
+Project rows on the phase generator (at every corner, worst shown): STROBE falls 16.1 ns before PH2
+ends (limit 10 ns), the non-overlap times are 14.7 and 14.7 ns (limit 10 ns) and PH1 lasts
+15.6 us (limit 1 us), all at ff_hot, from the phasegen bench in `signoff run signoff/quantizer.toml`.
+
+The specification's stretch rows, which gate nothing, are missed: threshold error within 30 mV
+(51.75 mV at ss_cold), every sample within 45 mV (26 of 30 at ss_cold) and power under 0.2 uW
+(0.394 uW at tt).
 
 ## Blocks
 
@@ -73,6 +78,8 @@ requirements.txt in .venv):
   signoff/.
 
 CI runs `.ci/run`, which calls `make check`, prints signoff/pending and its own wall time.
+On a clean clone with an empty HOME, .ci/run took 2897 s (48 minutes) on 8 cores, over the
+30 minutes aimed at; most of it is the four whole-quantizer ramps and the 60 search samples.
 
 The project needs `signoff`, the sign-off command installed on the design machines, as well as
 ngspice and the SKY130 PDK under $PDK_ROOT. signoff judges every row of the specification at

@@ -53,7 +53,15 @@ exists there. The mismatch samples of the CI run at ss_cold did not stop (next s
 26 of the 30 samples pass. Samples 1, 15, 17 and 23 miss; the worst is sample 23, whose
 comparator 1 sits at -473.25 mV, 51.75 mV from its -525 mV threshold; sample 1's comparator 8
 sits at +476.75 mV (48.25 mV off). As at tt, the misses are the +-525 mV thresholds pulled
-toward zero. The same run's ss_hot samples are in its log (build/signoff/quantizer/).
+toward zero. At ss_hot, in the same run, all 30 samples pass; the worst is sample 15 at
+40.75 mV.
+
+## Start-up at the other corners
+
+    signoff sim signoff/quantizer.toml startup --corner ss_cold    # and ss_hot, ff_hot
+
+startup_cycles is 7 at each of ss_cold, ss_hot and ff_hot (schematic); CI's run at tt also
+gives 7.
 
 ## Taps at ss_cold (R3)
 
@@ -78,3 +86,10 @@ A whole-quantizer run spends about 12 s expanding subcircuits and parsing before
 With trtol=1 (now in every simulation), the ss_hot and ff_hot ramps each took about 31 min of
 wall time, run side by side with other simulations, about 7.5 s a cycle. Both gave 0 code
 faults. The ss_cold ramp gave 0 code faults with the default trtol.
+
+## CI wall time (R9)
+
+    env HOME=<empty> ./.ci/run    # on a clean clone, 8 cores
+
+2897 s in all, of which `signoff run signoff/quantizer.toml` spent 2671 s on the spec rows and
+207 s on the planted fault. The aim of 30 minutes is missed.
