@@ -96,8 +96,8 @@ CI, its command and result are in ``doc/records.md``.
        overdrive and kick the shared input while comparator 8 is still deciding. The
        one-eighth-share search cannot see this.
      - Risks threshold error.
-     - Not fixed yet. The case holds: at tt the shared-input bisection puts theta5 and theta8
-       4.5 and 13 mV from the one-eighth-share search, against 3 mV. The cure is a smaller kick
+     - Not fixed yet. The case holds: at tt the shared-input bisection puts theta8 8.5 mV
+       from the one-eighth-share search (theta5 1.5 mV), against 3 mV. The cure is a smaller kick
        from the comparator, and the search row keeps the one-eighth share until then.
      - Recorded run (``doc/records.md``); listed on signoff/pending as shared_input_search.
    * - S2

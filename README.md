@@ -32,7 +32,7 @@ build/signoff/quantizer/spec/table.md after a run.
 | ramp codes, every corner | 0 faults | 0, 0, 0 | ramp, ss_cold, ss_hot, ff_hot | met |
 | tap settling | 3 mV | 2.66 mV | taps, ff_hot | met |
 | start-up | 16 cycles | 7, 7, 7, 7 | startup, tt (CI); ss_cold, ss_hot, ff_hot (signoff sim) | met |
-| threshold error | 45 mV | 51.75 mV, worst of 30 mismatch samples at ss_cold (4 miss); 40.75 mV at ss_hot (none miss); 40.25 mV with no mismatch at tt | search, ss_cold and ss_hot, 30 samples each; search, tt, no mismatch (signoff sim) | pending |
+| threshold error | 45 mV | 51.75 mV, worst of 30 mismatch samples at ss_cold (4 miss); 40.75 mV at ss_hot (none miss); 35.75 mV with no mismatch at tt | search, ss_cold and ss_hot, 30 samples each; search, tt, no mismatch (signoff sim) | pending |
 | decision time, 5 mV | 2 us | 0.0091 us | comparator, ss_cold | met |
 | power | 0.4 uW | 0.394 uW (phase generator 0.144) | power, tt | met |
 | model agreement | 8 mV | not built | model | pending |
@@ -79,7 +79,8 @@ requirements.txt in .venv):
 
 CI runs `.ci/run`, which calls `make check`, prints signoff/pending and its own wall time.
 On a clean clone with an empty HOME, .ci/run took 2897 s (48 minutes) on 8 cores, over the
-30 minutes aimed at; most of it is the four whole-quantizer ramps and the 60 search samples.
+30 minutes aimed at; `signoff run` spent 2671 s of it on the specification's rows and 207 s on
+the planted fault (doc/records.md).
 
 The project needs `signoff`, the sign-off command installed on the design machines, as well as
 ngspice and the SKY130 PDK under $PDK_ROOT. signoff judges every row of the specification at

@@ -102,3 +102,11 @@ Failures met while designing, with their cause and fix.
 - **Tap error against Eq. 13 at ff_hot rose from 0.6 to 2.7 mV** between the run before the
   DONE delay and trtol=1 and the run after them. Every tap moved about 2 mV the same way. The
   cause is not separated yet, and the row (3 mV) is still met.
+
+## Threshold search
+
+- **The search at ss_cold with no mismatch once stopped in its check strobes:** comparators 1
+  and 7 did not follow +-10 mV about their found thresholds. That run was made before trtol=1
+  applied to every simulation, and its cause was not separated. The same bench now gives
+  28.25 mV and does not stop, and none of the 30 ss_cold samples in CI stopped. Whether
+  trtol=1 cured it, or a design change made in the same hours, is not known.

@@ -1,6 +1,7 @@
 # Recorded runs
 
-Runs made outside CI, with the command that made each. All are on the schematic (no layout is
+Runs made outside CI, with the command that made each, and two figures of the CI run (the
+sections headed CI and R9's wall time). All are on the schematic (no layout is
 drawn yet), with no mismatch unless a line says otherwise.
 
 ## Ramp transitions against the search thresholds (R1)
@@ -10,41 +11,49 @@ Commands, at tt:
     signoff sim signoff/quantizer.toml ramp --corner tt
     signoff sim signoff/quantizer.toml search --corner tt --samples 0
 
-The ramp gave 0 code faults. Each ramp transition is the middle of its 5 mV bracket, so it is
-known to +-2.5 mV.
+Both were run again on 2026-12-25, with trtol=1 in every simulation; the table
+holds those figures. The ramp gave 0 code faults and the search 35.75 mV. Each ramp transition
+is the middle of its 5 mV bracket, so it is known to +-2.5 mV.
 
 | comparator | theta (mV) | ramp transition (mV) | search threshold (mV) | ramp - search (mV) |
 |---|---|---|---|---|
-| 1 | -525 | -500.0 | -484.75 | -15.25 |
-| 2 | -375 | -355.0 | -351.25 | -3.75 |
-| 3 | -225 | -215.0 | -217.25 | +2.25 |
-| 4 | -75 | -70.0 | -66.75 | -3.25 |
-| 5 | +75 | +70.0 | +66.75 | +3.25 |
-| 6 | +225 | +215.0 | +217.25 | -2.25 |
-| 7 | +375 | +355.0 | +355.25 | -0.25 |
-| 8 | +525 | +495.0 | +484.75 | +10.25 |
+| 1 | -525 | -500.0 | -489.25 | -10.75 |
+| 2 | -375 | -355.0 | -348.75 | -6.25 |
+| 3 | -225 | -215.0 | -209.25 | -5.75 |
+| 4 | -75 | -70.0 | -69.75 | -0.25 |
+| 5 | +75 | +70.0 | +69.75 | +0.25 |
+| 6 | +225 | +215.0 | +209.25 | +5.75 |
+| 7 | +375 | +355.0 | +348.75 | +6.25 |
+| 8 | +525 | +500.0 | +489.25 | +10.75 |
 
-The inner six agree within the bracket and a millivolt or two. The +-525 mV thresholds do not:
-the whole quantizer puts them 10 to 15 mV further out than the one-eighth-share search. Case S1
-below shows the cause.
+Only the +-75 mV thresholds agree within the bracket. The whole quantizer puts the others
+further out than the one-eighth-share search, by about 6 mV at +-225 and +-375 mV and by
+10.75 mV at +-525 mV, symmetrically. Case S1 below shows the cause.
 
 ## Shared-input search against the one-eighth share (S1)
 
 The shared mode bisects threshold K on all eight comparators hung on one input (20 kOhm and
-0.5 pF per side). It was run with the header and netlist that the tt search above wrote:
+0.5 pF per side). It was run on 2026-12-25, in a folder of its own for each K, with the header and netlist that
+the tt search above wrote:
 
     SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... .venv/bin/python -m measure.search --shared K
 
 | K | theta (mV) | one-eighth share (mV) | shared input (mV) | shared - one-eighth (mV) |
 |---|---|---|---|---|
-| 5 | +75 | +66.75 | +71.25 | +4.50 |
-| 8 | +525 | +484.75 | +497.75 | +13.00 |
+| 5 | +75 | +69.75 | +71.25 | +1.50 |
+| 8 | +525 | +489.25 | +497.75 | +8.50 |
 
-Both differences exceed the 3 mV that the plan allows, so the case holds. The shared result at
-+525 mV (+497.75 mV) lies 0.25 mV outside the ramp's bracket of 492.5 to 497.5 mV. The slow corners and ff_hot were not run
-in the shared mode. A nominal one-eighth search at ss_cold, run once outside CI, stopped in its check strobes
-(comparators 1 and 7 did not follow +-10 mV about their found thresholds), so no comparison
-exists there. The mismatch samples of the CI run at ss_cold did not stop (next section).
+At +525 mV the difference exceeds the 3 mV that the plan allows, so the case holds; at +75 mV
+it is within. The shared result at +525 mV (+497.75 mV) lies within the ramp's bracket of 497.5
+to 502.5 mV. The slow corners and ff_hot were not run in the shared mode.
+
+## Search at ss_cold, no mismatch
+
+    signoff sim signoff/quantizer.toml search --corner ss_cold --samples 0
+
+Run on 2026-12-25: threshold_error_mv = 28.25, with thresholds at -496.75, -358.25, -216.75,
+-72.75, +72.75, +216.75, +358.25 and +496.75 mV. An earlier run of this bench, made before
+trtol=1, stopped in its check strobes (doc/design_notes.md); this one did not.
 
 ## Search with mismatch at ss_cold (CI)
 
@@ -85,7 +94,8 @@ A whole-quantizer run spends about 12 s expanding subcircuits and parsing before
 
 With trtol=1 (now in every simulation), the ss_hot and ff_hot ramps each took about 31 min of
 wall time, run side by side with other simulations, about 7.5 s a cycle. Both gave 0 code
-faults. The ss_cold ramp gave 0 code faults with the default trtol.
+faults. The ss_cold ramp gave 0 code faults with the default trtol. In the CI run (trtol=1)
+the ramps at tt, ss_cold, ss_hot and ff_hot each gave 0 code faults.
 
 ## CI wall time (R9)
 
