@@ -1,93 +1,104 @@
-* comparator decision time at 5 mV overdrive on floating taps
+* comparator decision time at 5 mV overdrive on the string's own taps
+* Comparators 1, 4, 5 and 8 decide 150 mV the other way at the seventh strobe and 5 mV past
+* their ideal thresholds at the eighth. Each has its one-eighth share of the input, and the
+* other four sit 150 mV clear of their thresholds so that DONE comes.
+.param period = 31.25u
+.param tswitch = {7*period + 0.1*period}
 
-* ONE CASE
-* The taps float on 400 fF (eight kit units), as in the string, with only a
-* 10 GOhm path to their DC value. The input is one eighth of the shared input.
-.subckt case STROBESOURCE VDD theta=0 first=0 second=0
-VINP INPSOURCE 0 PWL(0 {vcm+first/2} 24u {vcm+first/2} 25u {vcm+second/2})
-VINN INNSOURCE 0 PWL(0 {vcm-first/2} 24u {vcm-first/2} 25u {vcm-second/2})
-RINP INPSOURCE INP 160k
-RINN INNSOURCE INN 160k
-CINP INP 0 62.5f
-CINN INN 0 62.5f
+* SUPPLY AND REFERENCES (power-up from 0 V in 1 us)
+Vdd VDD 0 pwl(0 0 1u {vdd})
+Vrefp REFPS 0 pwl(0 0 1u {vrefp})
+Vrefn REFNS 0 pwl(0 0 1u {vrefn})
+Vcm CMS 0 pwl(0 0 1u {vcm})
+Rrefp REFPS VREFP 1k
+Rrefn REFNS VREFN 1k
+Rcm CMS VCM 1k
+Crefp VREFP 0 10p
+Crefn VREFN 0 10p
+Ccm VCM 0 10p
 
-VTAPP TAPP 0 {vcm+theta/2}
-VTAPN TAPN 0 {vcm-theta/2}
-RTAPP TAPP REFP 10G
-RTAPN TAPN REFN 10G
-XCP1 REFP TAPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCP2 REFP TAPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCP3 REFP TAPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCP4 REFP TAPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCP5 REFP TAPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCP6 REFP TAPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCP7 REFP TAPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCP8 REFP TAPP sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCN1 REFN TAPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCN2 REFN TAPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCN3 REFN TAPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCN4 REFN TAPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCN5 REFN TAPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCN6 REFN TAPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCN7 REFN TAPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCN8 REFN TAPN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* CLOCK (2 ns edges through 1 kOhm, high in the second half of each period)
+Vclk CLKS 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
+Rclk CLKS CLK 1k
 
-RSTROBE STROBESOURCE STROBE 1k
-VMETER VDD VDDCMP 0
-XDUT INP INN REFP REFN STROBE OUTP OUTN VDDCMP 0 cmp
+* ONE SLICE
+.subckt slice REFP REFN STROBE Q DEC VDD first=0 second=0
+Vinp INPS 0 pwl(0 0 1u {vcm+first/2} {tswitch} {vcm+first/2} {tswitch+1u} {vcm+second/2})
+Vinn INNS 0 pwl(0 0 1u {vcm-first/2} {tswitch} {vcm-first/2} {tswitch+1u} {vcm-second/2})
+Rinp INPS INP 160k
+Rinn INNS INN 160k
+Cinp INP 0 62.5f
+Cinn INN 0 62.5f
+XDUT INP INN REFP REFN STROBE OUTP OUTN VDD 0 cmp
 XLATCH OUTP OUTN Q QB DEC VDD 0 srlatch
 CQ Q 0 10f
 CQB QB 0 10f
-.ends case
+.ends slice
 
-* SUPPLY AND STROBE
-VDD VDD 0 {vdd}
-VSTROBE STROBESOURCE 0 PULSE(0 {vdd} 1u 2n 2n 15u 31.25u)
+* STRING, PHASES AND SLICES
+XREF VREFP VREFN VCM PH1 PH1B PH2 PH2B RP1 RP2 RP3 RP4 RP5 RP6 RP7 RP8
++ RN1 RN2 RN3 RN4 RN5 RN6 RN7 RN8 VDD 0 csref
+XPG CLK DEC1 DEC2 DEC3 DEC4 DEC5 DEC6 DEC7 DEC8 PH1 PH1B PH2 PH2B STROBE STROBEB VDD 0 phasegen
+XS1 RP1 RN1 STROBE Q1 DEC1 VDD slice first=-0.375 second=-0.530
+XS2 RP2 RN2 STROBE Q2 DEC2 VDD slice first=-0.225 second=-0.225
+XS3 RP3 RN3 STROBE Q3 DEC3 VDD slice first=-0.075 second=-0.075
+XS4 RP4 RN4 STROBE Q4 DEC4 VDD slice first=0.075 second=-0.080
+XS5 RP5 RN5 STROBE Q5 DEC5 VDD slice first=-0.075 second=0.080
+XS6 RP6 RN6 STROBE Q6 DEC6 VDD slice first=0.075 second=0.075
+XS7 RP7 RN7 STROBE Q7 DEC7 VDD slice first=0.225 second=0.225
+XS8 RP8 RN8 STROBE Q8 DEC8 VDD slice first=0.375 second=0.530
 
-* CASES
-* The first strobe decides 150 mV the other way, the second at 5 mV overdrive.
-XM525 STROBESOURCE VDD case theta=-0.525 first=-0.375 second=-0.530
-XM75 STROBESOURCE VDD case theta=-0.075 first=0.075 second=-0.080
-XP75 STROBESOURCE VDD case theta=0.075 first=-0.075 second=0.080
-XP525 STROBESOURCE VDD case theta=0.525 first=0.375 second=0.530
+* ESTIMATED WIRE LOAD (as in the top level)
+CWSTB STROBE 0 20f
+CWPH1 PH1 0 30f
+CWPH1B PH1B 0 30f
+CWPH2 PH2 0 30f
+CWPH2B PH2B 0 30f
 
-.save v(strobesource) v(xm525.strobe) v(xm75.strobe) v(xp75.strobe) v(xp525.strobe)
-.save v(xm525.outp) v(xm525.outn) v(xm525.q) v(xm525.qb)
-.save v(xm75.outp) v(xm75.outn) v(xm75.q) v(xm75.qb)
-.save v(xp75.outp) v(xp75.outn) v(xp75.q) v(xp75.qb)
-.save v(xp525.outp) v(xp525.outn) v(xp525.q) v(xp525.qb)
-.save v(xp75.refp) v(xp75.refn) v(xp75.inp) v(xp75.inn) i(v.xp75.vmeter)
+.save v(strobe) v(vdd) v(q1) v(q4) v(q5) v(q8) v(xs1.outp) v(xs1.outn) v(xs4.outp) v(xs4.outn)
+.save v(xs5.outp) v(xs5.outn) v(xs8.outp) v(xs8.outn)
+.tran 0.1u {8*period + 1u} 0 0.5u
 
-.tran 2n 48u
+.control
+run
+meas tran supply find v(vdd) at=100u
+let half = supply/2
 
-* FIRST STROBE DECIDES THE OTHER WAY
-.meas tran first_m525 when v(xm525.outp)={vdd/2} rise=1 td=0.5u
-.meas tran first_m75 when v(xm75.outp)={vdd/2} rise=1 td=0.5u
-.meas tran first_p75 when v(xp75.outn)={vdd/2} rise=1 td=0.5u
-.meas tran first_p525 when v(xp525.outn)={vdd/2} rise=1 td=0.5u
+* FIRST DECISIONS GO THE OTHER WAY
+meas tran first_m525 find v(q1) at=210u
+meas tran first_m75 find v(q4) at=210u
+meas tran first_p75 find v(q5) at=210u
+meas tran first_p525 find v(q8) at=210u
 
-* SECOND STROBE MUST FLIP THE OUTPUT LATCH
-.meas tran flip_m525 when v(xm525.qb)={vdd/2} rise=1 td=30u
-.meas tran flip_m75 when v(xm75.qb)={vdd/2} rise=1 td=30u
-.meas tran flip_p75 when v(xp75.q)={vdd/2} rise=1 td=30u
-.meas tran flip_p525 when v(xp525.q)={vdd/2} rise=1 td=30u
+* SECOND STROBE
+meas tran second_start when v(strobe)=half rise=1 from=230u
+meas tran t_m525 when v(xs1.outn)=half rise=1 from=230u
+meas tran t_m75 when v(xs4.outn)=half rise=1 from=230u
+meas tran t_p75 when v(xs5.outp)=half rise=1 from=230u
+meas tran t_p525 when v(xs8.outp)=half rise=1 from=230u
+meas tran second_m525 find v(q1) at=250u
+meas tran second_m75 find v(q4) at=250u
+meas tran second_p75 find v(q5) at=250u
+meas tran second_p525 find v(q8) at=250u
 
-* DECISION TIMES
-.meas tran t_m525 trig v(xm525.strobe) val={vdd/2} rise=1 td=30u targ v(xm525.outn) val={vdd/2} rise=1 td=30u
-.meas tran t_m75 trig v(xm75.strobe) val={vdd/2} rise=1 td=30u targ v(xm75.outn) val={vdd/2} rise=1 td=30u
-.meas tran t_p75 trig v(xp75.strobe) val={vdd/2} rise=1 td=30u targ v(xp75.outp) val={vdd/2} rise=1 td=30u
-.meas tran t_p525 trig v(xp525.strobe) val={vdd/2} rise=1 td=30u targ v(xp525.outp) val={vdd/2} rise=1 td=30u
-
-* Each time carries its case's checks, so a wrong or missing decision fails the figure.
-.meas tran decision_m525_us param='1e6*t_m525 + 0*first_m525 + 0*flip_m525'
-.meas tran decision_m75_us param='1e6*t_m75 + 0*first_m75 + 0*flip_m75'
-.meas tran decision_p75_us param='1e6*t_p75 + 0*first_p75 + 0*flip_p75'
-.meas tran decision_p525_us param='1e6*t_p525 + 0*first_p525 + 0*flip_p525'
-.meas tran decision_time_us param='max(max(decision_m525_us, decision_m75_us), max(decision_p75_us, decision_p525_us))'
-
-* CHARGE PER DECISION
-* Comparator supply only, over the second strobe and its reset edge.
-.meas tran supply_charge integ i(v.xp75.vmeter) from=31u to=48u
-.meas tran charge_per_decision_fc param='1e15*supply_charge'
-
+* Each latch must hold 1 then 0 (or 0 then 1); a flip that did not happen gives no figure.
+let flipped_m525 = first_m525 > half & second_m525 < half
+let flipped_m75 = first_m75 > half & second_m75 < half
+let flipped_p75 = first_p75 < half & second_p75 > half
+let flipped_p525 = first_p525 < half & second_p525 > half
+if flipped_m525 & flipped_m75 & flipped_p75 & flipped_p525
+  let decision_m525_us = (t_m525 - second_start)*1e6
+  let decision_m75_us = (t_m75 - second_start)*1e6
+  let decision_p75_us = (t_p75 - second_start)*1e6
+  let decision_p525_us = (t_p525 - second_start)*1e6
+  let decision_time_us = max(max(decision_m525_us, decision_m75_us), max(decision_p75_us, decision_p525_us))
+  print decision_m525_us
+  print decision_m75_us
+  print decision_p75_us
+  print decision_p525_us
+  print decision_time_us
+else
+  echo "a latch did not flip at the second strobe"
+end
+.endc
 .end

@@ -1,6 +1,5 @@
 Power: VDD and reference charge over five settled cycles, phase generator apart
-* The top level is wired out here rather than included, so that the phase generator can run
-* from its own supply source. Keep it in step with circuits/quantizer.spice.
+.include $ROOT/circuits/quantizer.spice
 .param period = 31.25u
 .param tstart = {5*period + period/2}
 .param tstop = {10*period + period/2}
@@ -30,50 +29,8 @@ Cinn VINN 0 0.5p
 Vclk CLKS 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 Rclk CLKS CLK 1k
 
-
-* REFERENCE STRING
-XREF VREFP VREFN VCM PH1 PH1B PH2 PH2B RP1 RP2 RP3 RP4 RP5 RP6 RP7 RP8
-+ RN1 RN2 RN3 RN4 RN5 RN6 RN7 RN8 VDD 0 csref
-
-* COMPARATORS
-XC1 VINP VINN RP1 RN1 STROBE OP1 ON1 VDD 0 cmp
-XC2 VINP VINN RP2 RN2 STROBE OP2 ON2 VDD 0 cmp
-XC3 VINP VINN RP3 RN3 STROBE OP3 ON3 VDD 0 cmp
-XC4 VINP VINN RP4 RN4 STROBE OP4 ON4 VDD 0 cmp
-XC5 VINP VINN RP5 RN5 STROBE OP5 ON5 VDD 0 cmp
-XC6 VINP VINN RP6 RN6 STROBE OP6 ON6 VDD 0 cmp
-XC7 VINP VINN RP7 RN7 STROBE OP7 ON7 VDD 0 cmp
-XC8 VINP VINN RP8 RN8 STROBE OP8 ON8 VDD 0 cmp
-
-* OUTPUT LATCHES
-XL1 OP1 ON1 T1 TB1 DEC1 VDD 0 srlatch
-XL2 OP2 ON2 T2 TB2 DEC2 VDD 0 srlatch
-XL3 OP3 ON3 T3 TB3 DEC3 VDD 0 srlatch
-XL4 OP4 ON4 T4 TB4 DEC4 VDD 0 srlatch
-XL5 OP5 ON5 T5 TB5 DEC5 VDD 0 srlatch
-XL6 OP6 ON6 T6 TB6 DEC6 VDD 0 srlatch
-XL7 OP7 ON7 T7 TB7 DEC7 VDD 0 srlatch
-XL8 OP8 ON8 T8 TB8 DEC8 VDD 0 srlatch
-
-* PHASES
-XPG CLK DEC1 DEC2 DEC3 DEC4 DEC5 DEC6 DEC7 DEC8 PH1 PH1B PH2 PH2B STROBE STROBEB VDDPG 0 phasegen
-
-* ESTIMATED WIRE LOAD (as in the top level)
-CWINP VINP 0 10f
-CWINN VINN 0 10f
-CWSTB STROBE 0 20f
-CWPH1 PH1 0 30f
-CWPH1B PH1B 0 30f
-CWPH2 PH2 0 30f
-CWPH2B PH2B 0 30f
-CWD1 DEC1 0 5f
-CWD2 DEC2 0 5f
-CWD3 DEC3 0 5f
-CWD4 DEC4 0 5f
-CWD5 DEC5 0 5f
-CWD6 DEC6 0 5f
-CWD7 DEC7 0 5f
-CWD8 DEC8 0 5f
+* WHOLE QUANTIZER
+XQ VINP VINN VREFP VREFN VCM CLK T1 T2 T3 T4 T5 T6 T7 T8 VDD VDDPG 0 quantizer
 CT1 T1 0 10f
 CT2 T2 0 10f
 CT3 T3 0 10f

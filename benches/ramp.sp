@@ -30,7 +30,7 @@ Cinn VINN 0 0.5p
 Vclk CLKS 0 pulse(0 {vdd} {period/2} 2n 2n {period/2-2n} {period})
 Rclk CLKS CLK 1k
 
-XQ VINP VINN VREFP VREFN VCM CLK T1 T2 T3 T4 T5 T6 T7 T8 VDD 0 quantizer
+XQ VINP VINN VREFP VREFN VCM CLK T1 T2 T3 T4 T5 T6 T7 T8 VDD VDD 0 quantizer
 CT1 T1 0 10f
 CT2 T2 0 10f
 CT3 T3 0 10f

@@ -1,5 +1,6 @@
 * Whole quantizer: string, eight comparators, eight output latches and phase generator
-.subckt quantizer VINP VINN VREFP VREFN VCM CLK T1 T2 T3 T4 T5 T6 T7 T8 VDD VSS
+* VDDPG supplies the phase generator alone, so that its share of the power can be measured.
+.subckt quantizer VINP VINN VREFP VREFN VCM CLK T1 T2 T3 T4 T5 T6 T7 T8 VDD VDDPG VSS
 
 * REFERENCE STRING
 XREF VREFP VREFN VCM PH1 PH1B PH2 PH2B RP1 RP2 RP3 RP4 RP5 RP6 RP7 RP8
@@ -26,7 +27,7 @@ XL7 OP7 ON7 T7 TB7 DEC7 VDD VSS srlatch
 XL8 OP8 ON8 T8 TB8 DEC8 VDD VSS srlatch
 
 * PHASES
-XPG CLK DEC1 DEC2 DEC3 DEC4 DEC5 DEC6 DEC7 DEC8 PH1 PH1B PH2 PH2B STROBE STROBEB VDD VSS phasegen
+XPG CLK DEC1 DEC2 DEC3 DEC4 DEC5 DEC6 DEC7 DEC8 PH1 PH1B PH2 PH2B STROBE STROBEB VDDPG VSS phasegen
 
 * ESTIMATED WIRE LOAD
 * The input and strobe lines run past all eight comparators, the phase lines along the string.
