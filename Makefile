@@ -1,9 +1,11 @@
 PYTHON := .venv/bin/python
+# klayout.db is not in the project's venv; the design machines' Python has it.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 RAMP_DIR := build/signoff/quantizer.sim.ramp/spec/ramp/tt
 
-.PHONY: demo check test signoff csref clean
+.PHONY: demo check test signoff csref layout layout-image clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv .venv
@@ -11,7 +13,8 @@ $(PYTHON): requirements.txt
 	touch -h $(PYTHON)
 
 # RAMP AT TYPICAL, CODES PRINTED
-demo: $(PYTHON)
+demo: $(PYTHON) layout
+	@echo "The ramp takes 40 to 50 minutes on one core and prints nothing until it ends."
 	signoff sim signoff/quantizer.toml ramp --corner tt --samples 0
 	$(PYTHON) -m measure.ramp --codes --raw $(RAMP_DIR)/ramp.raw
 
@@ -19,7 +22,7 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # Each configuration is run whole; the verdict is the last line of its log.
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	@mkdir -p build/ci
 	@for config in $(RUNS); do \
 		name=$$(basename $$config .toml); \
@@ -30,6 +33,13 @@ signoff: $(PYTHON)
 	done
 
 check: test signoff
+
+# GDS of the drawn string, with its unit map in doc/
+layout:
+	$(LAYOUT_PYTHON) layout/csref.py --map doc/csref_map.md
+
+layout-image: layout
+	GDS=build/layout/csref.gds PNG=doc/csref_layout.png klayout -zz -r layout/csref_png.py
 
 csref:
 	python3 scripts/gen_csref.py

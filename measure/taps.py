@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -64,9 +65,9 @@ def _cells():
     return lines
 
 
-def transient_deck(header, netlist, stop):
+def transient_deck(header, netlists, stop):
     lines = ["Taps bench: capacitor string on its comparators, phase generator and latches",
-             f".include {header}", f".include {netlist}", "",
+             f".include {header}"] + [f".include {path}" for path in netlists] + ["",
              "* SUPPLY, REFERENCES AND INPUT",
              "Vdd VDD 0 pwl(0 0 0.5u {vdd})"]
     for name in ("vrefp", "vrefn", "vcm"):
@@ -99,10 +100,10 @@ def transient_deck(header, netlist, stop):
     return "\n".join(lines)
 
 
-def ac_deck(header, netlist):
+def ac_deck(header, netlists):
     """Tap capacitances in the redistribution state, comparators in reset."""
     lines = ["Taps bench: tap capacitances with PH2 on",
-             f".include {header}", f".include {netlist}", "",
+             f".include {header}"] + [f".include {path}" for path in netlists] + ["",
              "Vdd VDD 0 {vdd}",
              "Vvrefp VREFP 0 dc {vrefp} ac 0",
              "Vvrefn VREFN 0 dc {vrefn} ac 0",
@@ -282,19 +283,23 @@ def run_ngspice(folder, deck_name, text):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Taps bench on the capacitor string.")
+    parser.add_argument("--include", nargs="*", default=[], type=Path,
+                        help="netlists of cells that the configuration does not list")
+    args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    netlists = [os.environ["SIGNOFF_NETLIST"]] + [str(path.resolve()) for path in args.include]
     vdd = float(os.environ["SIGNOFF_VDD"])
     levels = {name: float(os.environ[f"SIGNOFF_{name.upper()}"])
               for name in ("vrefp", "vrefn", "vcm")}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    caps = capacitances(run_ngspice(folder, "taps_ac.sp", ac_deck(header, netlist)))
+    caps = capacitances(run_ngspice(folder, "taps_ac.sp", ac_deck(header, netlists)))
 
     stop = CLOCK_START + (CYCLES - 1) * PERIOD + AFTER_STROBE
-    run_ngspice(folder, "taps_tran.sp", transient_deck(header, netlist, stop))
+    run_ngspice(folder, "taps_tran.sp", transient_deck(header, netlists, stop))
     raw = rawfile.read(folder / "taps.raw")
     if raw.vectors["time"][-1] < stop * (1 - 1e-9):
         raise ValueError(f"transient stopped at {raw.vectors['time'][-1]:.4g} s of {stop:.4g} s")

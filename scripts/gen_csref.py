@@ -7,13 +7,6 @@ UNITS = 8
 CAP_SIZE_UM = 5.0
 SWITCH_WIDTH_UM = 0.84  # per capacitor unit, so the half-size dummy is the 0.42 um minimum
 
-# ESTIMATED PARASITICS (fF)
-BOTTOM_PLATE_FF = 1.2   # met3 plate to substrate, area and fringe, per unit
-WIRE_B_FF = 2.0         # bottom-plate route per unit, out of the common-centroid array
-WIRE_A_FF = 1.5         # top-plate route per unit
-WIRE_A_TAP_FF = 2.0     # tap to its comparator
-WIRE_LINE_FF = 20.0     # each phase and reference line along the switch row
-
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 LENGTH_UM = {NFET_LVT: 0.15, PFET_LVT: 0.35}
@@ -96,23 +89,11 @@ def netlist():
     lines.append("* channel charge from the floating tap when it closes but gives half of it to B")
     lines.append("* when it opens, where PH2 drains it away, so the B-side dummies hand that half")
     lines.append("* back as PH1 begins. Without them the fixed point moves by up to 8 mV.")
+    lines.append("* Bottom-plate and wiring capacitance come from the extracted layout (layout/csref.py).")
     for tap in taps():
         lines.append("")
         lines += tap_lines(*tap)
 
-    lines += ["", "* ESTIMATED BOTTOM-PLATE PARASITIC",
-              "* The MIM model has no bottom-plate capacitance to substrate."]
-    for tap, suffix, units, _ in taps():
-        lines.append(f"CPB1_{suffix} B1_{suffix} VSS {number(units * BOTTOM_PLATE_FF)}f")
-        lines.append(f"CPB2_{suffix} B2_{suffix} VSS {number((UNITS - units) * BOTTOM_PLATE_FF)}f")
-
-    lines += ["", "* ESTIMATED WIRE LOAD"]
-    for tap, suffix, units, _ in taps():
-        lines.append(f"CWA_{suffix} {tap} VSS {number(UNITS * WIRE_A_FF + WIRE_A_TAP_FF)}f")
-        lines.append(f"CWB1_{suffix} B1_{suffix} VSS {number(units * WIRE_B_FF)}f")
-        lines.append(f"CWB2_{suffix} B2_{suffix} VSS {number((UNITS - units) * WIRE_B_FF)}f")
-    for line in ("PH1", "PH1B", "PH2", "PH2B", "VREFP", "VREFN", "VCM"):
-        lines.append(f"CW{line} {line} VSS {number(WIRE_LINE_FF)}f")
     lines += [".ends csref", ""]
     return "\n".join(lines)
 
