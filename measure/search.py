@@ -392,14 +392,61 @@ def main_shared(directory, k):
     return 0
 
 
+def shared_shift(eighth, shared):
+    """Worst distance (mV) between shared-input and one-eighth-share thresholds, and its k.
+
+    Both are maps from comparator number to threshold in mV, over the same comparators.
+    """
+    if not shared or set(shared) != set(eighth):
+        raise ValueError(f"shared thresholds for {sorted(shared)}, "
+                         f"one-eighth thresholds for {sorted(eighth)}")
+    shifts = {k: shared[k] - eighth[k] for k in sorted(shared)}
+    worst = max(shifts, key=lambda k: abs(shifts[k]))
+    return abs(shifts[worst]), worst, shifts
+
+
+def main_compare(directory, compared):
+    """One-eighth-share search, then comparators in compared on the shared input."""
+    folder = directory / "eighth"
+    folder.mkdir(exist_ok=True)
+    thresholds, _, failures = evaluate(run(folder).vectors)
+    if failures:
+        raise RuntimeError("; ".join(failures))
+
+    shared = {}
+    for k in compared:
+        folder = directory / f"shared{k}"
+        folder.mkdir(exist_ok=True)
+        threshold, _, failure, _ = evaluate_shared(run(folder, k).vectors, k)
+        if failure:
+            raise RuntimeError(failure)
+        shared[k] = threshold
+
+    eighth = {k: thresholds[k - 1] for k in compared}
+    worst, worst_k, shifts = shared_shift(eighth, shared)
+    for k in compared:
+        print(f"eighth_threshold_{k}_mv = {eighth[k]:.2f}")
+        print(f"shared_threshold_{k}_mv = {shared[k]:.2f}")
+        print(f"shared_shift_{k}_mv = {shifts[k]:+.2f}")
+    print(f"shared_shift_mv = {worst:.2f}")
+    print(f"worst shift at comparator {worst_k}")
+    return 0
+
+
 def main(arguments=()):
     parser = argparse.ArgumentParser(prog="python -m measure.search")
     parser.add_argument("--shared", type=int, metavar="K", choices=range(1, COUNT + 1),
                         help="search threshold K with all eight comparators on one input")
+    parser.add_argument("--compare", type=int, nargs="+", metavar="K",
+                        choices=range(1, COUNT + 1),
+                        help="search with the one-eighth share, then each K on the shared "
+                             "input, and print the worst shift between the two")
     options = parser.parse_args(arguments)
     directory = Path(os.environ["SIGNOFF_DIR"])
     if options.shared:
         return main_shared(directory, options.shared)
+    if options.compare:
+        return main_compare(directory, options.compare)
 
     raw = run(directory)
     thresholds, saturated, failures = evaluate(raw.vectors)

@@ -164,3 +164,28 @@ def test_shared_mode_refuses_a_comparator_that_does_not_exist(k, tmp_path, monke
     fake_run(tmp_path, monkeypatch, search_vectors(OFFSETS_MV))
     with pytest.raises(SystemExit):
         search.main(["--shared", k])
+
+
+# SHIFT BETWEEN THE TWO SEARCHES
+
+def test_shared_shift_takes_the_worst_magnitude_in_either_order():
+    eighth = {5: 75.25, 8: 524.25}
+    worst, k, shifts = search.shared_shift(eighth, {5: 71.25, 8: 526.25})
+    assert (worst, k) == (pytest.approx(4.0), 5)
+    assert shifts == {5: pytest.approx(-4.0), 8: pytest.approx(2.0)}
+    worst, k, _ = search.shared_shift(eighth, {5: 77.25, 8: 520.25})
+    assert (worst, k) == (pytest.approx(4.0), 8)
+
+
+def test_shared_shift_is_not_halved_or_signed():
+    worst, _, _ = search.shared_shift({8: 500.0}, {8: 508.0})
+    assert worst == pytest.approx(8.0)
+    worst, _, _ = search.shared_shift({8: 508.0}, {8: 500.0})
+    assert worst == pytest.approx(8.0)
+
+
+def test_shared_shift_refuses_missing_comparators():
+    with pytest.raises(ValueError):
+        search.shared_shift({5: 75.0, 8: 525.0}, {8: 525.0})
+    with pytest.raises(ValueError):
+        search.shared_shift({5: 75.0}, {})
