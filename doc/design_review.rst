@@ -24,8 +24,7 @@ CI, its command and result are in ``doc/records.md``.
        with the strobe switch above the latch and outputs reset low, so only the drain swing
        kicks. A kit MIM capacitor sits on each reference input. The search feeds each
        comparator through its one-eighth share of the input (160 kOhm, 62.5 fF per side).
-     - ``ramp`` at every corner; ramp transitions against search thresholds at tt (recorded);
-       shared-input search against the one-eighth share (S1, recorded).
+     - ``ramp`` at every corner; the project row ``shared_input`` (S1).
    * - R2
      - ff_hot, tap RP8. If STROBE falls inside PH1, the reference device's channel charge
        returns onto another network and V_A2 moves 16 to 26 mV off Eq. 13. At ss_cold a slow
@@ -43,9 +42,9 @@ CI, its command and result are in ``doc/records.md``.
        strobe (about 11 mV at theta5).
      - Risks threshold error.
      - nfet_01v8_lvt and pfet_01v8_lvt for the VCM and reset switches.
-     - ``search`` at ss_cold (threshold_error, pending); the taps bench at ss_cold with B2's
-       excursion during the strobe (recorded: 6.5 mV against 1 mV with the double-tail
-       comparator's kick, open).
+     - ``search`` at ss_cold (threshold_error); the taps bench at ss_cold with B2's excursion
+       during the strobe (recorded: 14.2 mV against the plan's 1 mV with the new comparator,
+       whose kick balance relies on the B nodes following the tap; the search is what counts).
    * - R4
      - n = 1 and n = 7 taps with equal switch and wire parasitics on every B node. Cb1/Cb2 is
        then not C1/C2 and the fixed point moves 1.5 to 4 mV.
@@ -96,10 +95,14 @@ CI, its command and result are in ``doc/records.md``.
        overdrive and kick the shared input while comparator 8 is still deciding. The
        one-eighth-share search cannot see this.
      - Risks threshold error.
-     - Not fixed yet. The case holds: at tt the shared-input bisection puts theta8 8.5 mV
-       from the one-eighth-share search (theta5 1.5 mV), against 3 mV. The cure is a smaller kick
-       from the comparator, and the search row keeps the one-eighth share until then.
-     - Recorded run (``doc/records.md``); listed on signoff/pending as shared_input_search.
+     - Not fixed. The case holds with the new comparator too: after their decisions the other
+       comparators' pairs go into triode and kick the shared input, and theta8 sits 5.5 mV
+       from the one-eighth share at ss_cold on the extracted string (9.5 mV on the schematic
+       string, 8.5 mV at tt with the double-tail). Cutting each
+       tail off at its decision gave 6.5 mV. The threshold row keeps the one-eighth share,
+       as the specification's search defines it.
+     - Project row ``shared_input`` (bench ``shared``, at ss_cold, limit 3 mV), listed on
+       signoff/pending with its figure.
    * - S2
      - The comparator outputs reset low. An active-low latch would see both inputs active at
        every reset and read 11111111 at the falling edge of CLK.
@@ -108,3 +111,107 @@ CI, its command and result are in ``doc/records.md``.
        so the reset level (both low) is its inactive level. The ramp reads T at the falling
        edge of CLK.
      - ``ramp`` reads T at CLK falling at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms after it landed. Each finding below names the
+test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - tt, no mismatch, comparator 8 at its threshold: the double-tail comparator's input
+       differential stepped +8.5 % within 2 ns of the strobe, the taps' +1.8 %, so every
+       threshold sat about 6.8 % toward zero and threshold error failed at ss_cold.
+     - Breaks threshold error.
+     - New comparator (see the next section): input and reference pairs on one tail under an
+       inverter latch, the tail's edge slowed to about 20 ns, input gate capacitors that make
+       the input move as the tap does.
+     - ``search`` at ss_cold and ss_hot (threshold_error, 30 samples); the search with no
+       mismatch at every corner and the kick table before and after (``doc/records.md``).
+   * - F2
+     - tt, 0.394 uW against 0.4 uW; the comparators drew about 500 fC a decision.
+     - Breaks power.
+     - The new comparator draws about 270 fC a decision.
+     - ``power`` at tt, shares recorded in ``doc/records.md``.
+   * - F3
+     - CI took 2897 s on 8 cores, with the ramp runs close to their 60-minute allowance.
+     - Misses the CI aim.
+     - KLU in every simulation, and a comparator with fewer switching nodes.
+     - CI wall time and core-minutes per bench (``doc/records.md``).
+   * - F4
+     - The power bench wired the top level out by hand, so a change to it was missed.
+     - False power figure.
+     - The phase generator has its own supply pin (VDDPG) on the top level, and the power bench
+       includes circuits/quantizer.spice.
+     - ``power`` reads the top level.
+   * - F5
+     - ff_hot, the taps 2.66 mV against 3 mV, all moved about 2 mV one way.
+     - Risks tap settling, more so once extracted.
+     - PH1B lagged PH1 by 0.4 ns, so the NMOS reset charge went to the tap. Both phase pairs are
+       now driven through matched paths (``doc/design_notes.md``).
+     - ``taps`` at ff_hot (tap_settle) and the drawn string (tap_settle_drawn).
+   * - F6
+     - A 13 x 13 um reference capacitor on each of 16 inputs, with no reason given.
+     - Area, and the kick balance of F1.
+     - 5 x 5 um against the tail's feedthrough, since the tap's eight units already dilute it;
+       the reason stands beside the device.
+     - The kick table (``doc/records.md``).
+
+Review of the comparator's change
+---------------------------------
+
+The plan of the new comparator was reviewed before it was built, by a reviewer who read only the
+specification and that plan and simulated its own sizing of it. Its findings and what became
+of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ss, 1.62 V, 30 samples with the plan's devices at minimum size: theta8 52.5 mV off at 0 C
+       and 53.5 mV at 70 C. The latch NMOS (0.7 mV at the input per mV of threshold shift, 24 mV
+       sigma at 0.84/0.15 um) and the two tails (0.3 mV per mV, 20 mV sigma) dominate, and the
+       pairs' gain halves at theta8.
+     - Breaks threshold error.
+     - One tail for both pairs, latch NMOS 4/1 um, pairs 4/2 um.
+     - ``search`` at ss_cold and ss_hot, 30 samples (threshold_error).
+   * - C2
+     - Input common mode 50 mV off the taps' moves theta8 by about 60 mV (1.2 mV per mV).
+     - Risks threshold error and model agreement.
+     - Not changed: the pairs stay pseudo-differential for their range at +-525 mV. The
+       string's taps and the bench's input share VCM, and the kick's common mode is balanced
+       by the input gate capacitors. The loop filter's output common mode must equal VCM.
+     - ``search`` at every corner with no mismatch (the taps' common-mode error is included).
+   * - C3
+     - The kick balance is tuned to the 0.5 pF per side of the bench's input; 2 pF per side
+       moves theta8 by 8 mV.
+     - Risks model agreement; an interface rule for the loop filter.
+     - Stated as an interface rule: the quantizer's input is 20 kOhm and 0.5 pF per side,
+       with 8 x 0.33 pF of gate capacitors inside the comparators.
+     - Not run at other source loads.
+   * - C4
+     - The comparator's C0 on every tap could pull the taps in, if the string did not absorb it.
+     - Breaks threshold error if so.
+     - Wrong for this string: the tap is reset to its own fixed point through B (Eq. 13), so C0
+       slows start-up but does not move the tap.
+     - ``taps`` (offsets from (n/8)(0.3 V)) and ``startup``.
+   * - C5
+     - 1.018/1.085 = 0.938, so the first cut's thresholds moved 6.2 % toward zero, not 6.8 %.
+     - Low.
+     - Noted; the figures above keep the measured thresholds (+-489.25 mV at tt).
+     - None needed.

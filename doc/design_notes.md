@@ -33,9 +33,47 @@ Failures met while designing, with their cause and fix.
 - **Regular-threshold reference switches beside low-threshold VCM switches left +-2.3 mV at the
   +-375 mV thresholds.** The B-node parasitics and injection then no longer scale with C1/C2.
   Every switch in the string is now low-threshold, for about 3 % more phase-line charge.
+- **The comparator's strobe edge moves every tap by 20 to 26 mV before the taps bench reads
+  it.** The reference gates' neutralising devices (XDRP, XDRN, 4 x 2.2 um with source and drain
+  on STROBE) are inverted while the tap sits above their threshold, so each tap has about 70 fF
+  of channel to STROBE. The bench ends the hold where STROBE crosses 0.1 VDD, about 1.1 ns into
+  its edge, and by then the tap has followed it. At ff_hot on the extracted string this gives
+  tap_error_mv of 24.4 mV, and tap_settle_us reads 15.6 us because the last point of the hold
+  is off the trend. Read 1.1 ns earlier, where STROBE has not moved, the same run gives 3.0 mV.
+  The kick does not depend on the string's drawing. The neutralising devices were removed
+  from the comparator (see Comparator), and the drawn string now gives 1.38 mV at ff_hot.
 - **Trapezoidal ringing on the floating taps.** With 0.2 to 0.5 us steps the taps alternated by
   +-0.4 mV from step to step and settling read as 15 us. The taps bench uses
   `.option method=gear`.
+- **PH1B rose 0.4 ns after PH1 fell, and the taps kept the NMOS reset charge.** At ff_hot
+  every tap ended 1.6 to 2.7 mV below Eq. 13. The error was set at the fall of PH1. V_A1 holds
+  within 1 uV over the last 200 ns of PH1, and from 1 us after PH2 rises until the strobe the
+  error drifts by 0.07 mV at most, so neither the sampling of V_A1, leakage over the hold nor
+  the comparators' load accounts for it. PH1B was PH1 inverted once more and lagged it by
+  0.4 to 0.46 ns at ff_hot (0.53 ns at tt, 0.78 ns at ss_cold). In that time the PMOS half of each
+  reset switch still tied B1 and B2 to the tap, so the channel charge of the NMOS half went
+  mostly to the tap, whose C0 (434 fF) is large against the B-node parasitics, rather than
+  half to each side against its half-size dummy. In scratch runs at ff_hot, PH1B driven as the
+  exact complement of PH1 cut the error to 0.34 mV, while the same for PH2B left it at 2.60 mV.
+  Both PH1 drivers now follow PH1B0 through two stages (circuits/phasegen.spice), with an
+  always-on transmission gate in the PH1 path in place of the PH1B path's extra inverter.
+  Because 0.4 ns of skew costs about 2 mV, PH1 and PH1B must be drawn with equal wire loads.
+- **Matching PH1 alone broke start-up at ff_hot.** PH2B lagged PH2 by 0.3 to 0.45 ns in the
+  same way, and at the end of redistribution it left positive charge on B1 and B2, which the
+  next reset shares with the tap. The NMOS charge at the PH1 fall had cancelled most of it.
+  Without that charge every fixed point at ff_hot sat 3.3 to 5.4 mV above the ideal tap, and
+  the start-up bench, which wants every tap within 3 mV of it, never settled (21 of 20
+  cycles). The PH2 drivers are now matched in the same way. Every skew at the PH1 and PH2
+  falls is within 0.13 ns at the four corners and the three crossings in records/crossings.toml,
+  against 0.33 to 0.78 ns before.
+- **Tap figures with both pairs matched.** At ff_hot the tap error is 0.58 mV, every offset
+  from the ideal tap is within 1.3 mV and start-up takes 8 cycles at tt, ss_cold and ff_hot.
+  The phase generator draws about 3 nW more at tt, for 0.397 uW in all. The differential
+  reference error now mostly moves each threshold toward zero, as the comparators do:
+  2.10 mV for comparators 1 and 8 at ff_hot (0.45 mV before) and 1.78 mV for comparators 2
+  and 7 at ss_cold (1.09 mV before). It stays
+  within the 3 mV split of the tap budget everywhere that was run, the worst being 2.34 mV at
+  ss, low res and cap, 1.62 V and 0 C.
 - **Phase-line charge is over its budget.** The string's switches load PH1, PH1B, PH2 and PH2B
   with 193, 194, 153 and 156 fF, 1.25 pC a cycle or about 72 nW at tt, against 30 nW in the
   plan's budget. The sizes are at the minimum that leaves room for half-size dummies (0.84 um
@@ -53,35 +91,78 @@ Failures met while designing, with their cause and fix.
 
 ## Comparator
 
+The comparator in use is the fourth design: an input pair and a reference pair on one tail
+under an inverter latch, the tail switched on over about 20 ns through a starved stage, and
+input gate capacitors (circuits/cmp.spice). The first three designs are kept below because
+their failures shaped it.
+
 - **The output latch's load decided the comparator.** With OUTP and OUTN wired straight to the
   first NOR latch, whose input capacitance depends on its stored state, decisions alternated
-  from strobe to strobe. Each latch node now drives only a two-inverter buffer inside the cell,
-  whose first stage trips high.
-- **The first cut had almost no input gain (attempt 1).** It was a Lewis-Gray style latch over
-  four triode input devices, latch nodes reset low and a PMOS strobe switch above. The latch
-  decided within 2 to 3 ns while X and Y were still below 0.1 V, so the input-to-(X - Y) gain
-  was about 0.05 and the latch NMOS threshold mismatch, which adds straight to X - Y, set the
-  offset. A scratch mismatch run gave about 220 mV sigma, and 75 mV of overdrive was not
-  enough at tt in the whole quantizer. It also decided wrongly at ff_hot.
-- **Latch reset high with NMOS strobe switches (attempt 2, scratch only).** X rose only 0.07 V
-  and the offset was still about 80 mV sigma (later re-estimated near 400 mV with 6 samples).
-- **Double-tail with integration nodes (attempt 3, now in use).** The four input devices keep
-  their sources at VSS and discharge two precharged nodes (DX, DY) through long strobe
-  switches. A kit MIM capacitor on each integration node lets X charge high enough that the
-  input devices leave triode before the second stage fires. Without that capacitor X rose only
-  0.15 V and the offset exceeded 80 mV. Minimum-length strobe switches nearly doubled the
-  offset (13 mV against 8 mV), so they are L = 2 um. Scratch mismatch runs at tt (+75 mV,
-  staircase of 2 mV steps) gave 4.1 mV sigma with 16 um2 second-stage PMOS (24 samples) and
-  7.1 mV with 8 um2 (16 samples). The 16 um2 version drew about 600 fC a decision, which puts
-  the whole quantizer over 0.4 uW, so the 8 um2 version is used (about 500 fC).
-- **Integration charge.** Most of the charge per decision is the integration nodes and the
-  input devices' channel on X and Y. A gate now opens the strobe switches as soon as an output
-  rises, which saved under 5 %, because the second stage fires only after DX and DY have
-  fallen well below VDD - |Vtp|.
-- **Threshold at +-525 mV moves about 37 mV toward zero.** Seen in scratch runs at tt and
-  ss_cold with no mismatch. The cause is not separated yet. It is not gain compression, because
-  at the threshold the input and reference gates carry exactly the same voltages. The most
-  likely cause is the unequal recovery of the kicked input (160 kOhm) and the floating tap.
+  from strobe to strobe. Each latch node still drives only an inverter inside the cell.
+- **Attempt 1, Lewis-Gray latch over triode inputs.** The latch decided within 2 to 3 ns while
+  X and Y were still below 0.1 V, so the input-to-(X - Y) gain was about 0.05 and the latch
+  NMOS mismatch set the offset, about 220 mV sigma in a scratch run.
+- **Attempt 2, latch reset high with NMOS strobe switches (scratch only).** X rose only 0.07 V
+  and the offset stayed near 80 mV sigma.
+- **Attempt 3, double-tail with integration nodes.** It met the offset (about 7 mV sigma) but
+  drew about 500 fC a decision, and its kick was a gain error. Its four input devices sat in
+  triode at zero drain voltage until the strobe, and gave up channel charge in proportion to
+  their overdrive as their drains rose. The input's one-eighth share (62.5 fF through
+  160 kOhm) is far softer than a tap, so at tt every threshold moved about 6.8 % toward zero
+  (+-489 mV for +-525 mV) and threshold_error failed at ss_cold with 51.75 mV.
+- **Separate tails put their mismatch into the gain ratio.** With the input pair and the
+  reference pair each on its own tail switch, the two tails' current mismatch scales one pair's
+  gain against the other, and a scratch mismatch run at ss_cold gave 25 to 29 mV sigma at
+  +525 mV (7 mV with one shared tail). The four devices now share one tail. The review of the
+  plan found the same, and also the latch NMOS at minimum size (24 mV sigma at L = 0.15 um,
+  0.7 mV at the input per mV), so they are 4/1 um.
+- **The floating tail node remembered the last input.** With the tail off, S rose to the highest
+  gate voltage less a threshold and could not fall when that gate fell. A decision 150 mV the
+  other way then moved the next threshold by 15 mV at +525 mV. S is now precharged high with
+  A, B, X and Y.
+- **Both outputs rose near balance.** The latch nodes sag together before the latch resolves,
+  to 0.6 V at the metastable point at ss_cold. With plain output inverters the losing output
+  crossed VDD/2 and the search saw both outputs fire. The output inverters now pair a
+  low-threshold NMOS with a weak PMOS (trip point well under 0.6 V), and at the metastable
+  point the outputs stay under 30 mV at every corner.
+- **Equal gate capacitance did not cancel the kick in the string.** With the pairs' channels
+  forming at the strobe, every gate drops by about 8 % of its overdrive. On a bench with ideal
+  floating taps an input capacitor equal to the tap's capacitance cancelled this within 1 mV.
+  In the real string it did not: at ss_cold the +-525 mV thresholds sat 52 mV in. Waveforms of
+  the search show why. Within 1 ns of the strobe the tap's differential fell 41 mV and the
+  input's 27 mV, because the tap's units hang on B nodes that follow the tap (B2 moved 32 mV)
+  until the switches recharge them over a few ns, and on reference lines that dip by 6 mV.
+  At the time scale of the kick the tap is softer than its capacitance says.
+- **Neutralising devices cancelled the kick but cost power and moved the taps.** A device of the
+  pair's width on each gate, with source and drain on STROBE, loses its channel at the strobe's
+  edge and returns charge in proportion to the same overdrive. With L = 2.2 um and 16 um input
+  capacitors the thresholds at ss_cold came within 7 mV, but 25 mV out at ff_hot, the quantizer
+  drew 0.425 uW at tt (the STROBE line carried 32 of these devices), and on the drawn string
+  each tap had about 70 fF of channel to STROBE, so the taps moved 20 to 26 mV before the
+  taps bench's hold ended. They were removed.
+- **A slow tail edge made the tap look like its capacitance.** With the tail's gate raised
+  through a starved stage, the pairs' channels form over about 20 ns, and the switches and
+  reference lines supply the tap's share of the charge as it is drawn. Three variants were run
+  on the search with no mismatch (doc/records.md): a single L = 15 um starving device gave
+  +-525 mV 14 to 22 mV in at the four corners with 15 um input capacitors; two in series, or one
+  with a 9 um2 capacitor on TG, gave a slower edge, across which the solver then took 20 ns
+  steps, and the latches flipped between two time points with no output pulse seen, so the
+  search could not confirm its decisions. The single device is used. The input capacitor then
+  had to shrink, because the tap was no longer softer than the input: 12 um put +-525 mV 11 mV
+  out at ff_hot, 13.5 um 6 mV in at ss_cold, and 12.75 um put every threshold within 3.25 mV
+  of ideal at tt, ss_cold, ss_hot and ff_hot.
+- **The drawn string moved the thresholds out.** Its taps carry about 150 fF of C0 against 107 fF
+  on the schematic, so they kick less than the input, and with 12.75 um input capacitors
+  +-525 mV sat 8 mV out at ss_cold and 19 mV out at ff_hot. The input capacitors are now
+  14.5 um, which gives 2.25 mV at tt and 3.25 mV at ss_cold with no mismatch on the extracted
+  string.
+- **TG dips below ground.** As the starving device's channel forms at the strobe's edge it draws
+  its charge partly from TG, which dips to about -0.7 V before it rises. A capacitor on TG cut
+  the dip but slowed the edge past what the solver handles (above), so the dip stays. The
+  pull-down's drain junction passes a few fC then.
+- **Charge a decision.** The comparators and latches draw 0.177 uW from VDD at tt in the power
+  bench, about 380 fC a decision for each comparator with its latch, most of it the precharge
+  of X, Y and S through the 4/1 latch NMOS channels.
 
 ## Decision pulse
 
@@ -99,9 +180,12 @@ Failures met while designing, with their cause and fix.
   took steps of about 1 ns across a whole decision. A 40-cycle ramp at ss_hot around 200 mV
   gave one such fault with the default and none with trtol=1, which now applies to every
   simulation, at about twice the run time.
-- **Tap error against Eq. 13 at ff_hot rose from 0.6 to 2.7 mV** between the run before the
-  DONE delay and trtol=1 and the run after them. Every tap moved about 2 mV the same way. The
-  cause is not separated yet, and the row (3 mV) is still met.
+- **The default trtol hid 2 mV of tap error.** The tap error against Eq. 13 at ff_hot read
+  0.63 mV with ngspice's default trtol and 2.66 mV with trtol=1, on the same circuit. The DONE
+  delay had no part in it (0.63 mV at the default trtol with and without it). With trtol=0.3,
+  and with trtol=1 and reltol=1e-4, the figure is 2.67 mV, so the trtol=1 figure is the
+  converged one. The default took too few points across the 0.5 ns fall of PH1, where the
+  error arises (see Capacitor string).
 
 ## Threshold search
 

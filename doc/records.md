@@ -1,105 +1,228 @@
 # Recorded runs
 
-Runs made outside CI, with the command that made each, and two figures of the CI run (the
-sections headed CI and R9's wall time). All are on the schematic (no layout is
-drawn yet), with no mismatch unless a line says otherwise.
+Runs made outside CI, with the command and the commit that each was made on, and the figures
+of the last clean-clone CI run. Unless a line says otherwise they are without mismatch, and
+"schematic string" or "extracted string" says which capacitor string was simulated; the other
+blocks are always schematics with estimated wire loads. Scratch runs were made with
+`measure.search` on copies of the cells in a folder outside the repository:
 
-## Ramp transitions against the search thresholds (R1)
+    SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... .venv/bin/python -m measure.search
 
-Commands, at tt:
+## Comparator: thresholds with no mismatch (F1)
 
-    signoff sim signoff/quantizer.toml ramp --corner tt
-    signoff sim signoff/quantizer.toml search --corner tt --samples 0
+Search with the one-eighth share per comparator. The first line is the double-tail comparator
+that was replaced; the others are the variants of the new one, in the order they were tried,
+all scratch runs except where a command is named. Each figure is the threshold error in mV
+(found minus ideal, at the threshold farthest off, + is outward).
 
-Both were run again on 2026-12-25, with trtol=1 in every simulation; the table
-holds those figures. The ramp gave 0 code faults and the search 35.75 mV. Each ramp transition
-is the middle of its 5 mV bracket, so it is known to +-2.5 mV.
+| comparator | string and phase generator | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| double-tail (commit 0ab2f55) | schematic, at 0ab2f55 | -35.75 (`signoff sim`) | -28.25 (`signoff sim`) | | |
+| one tail switched by STROBE, 15 um input capacitors (81fa5b9 without its neutralising devices) | schematic, before the phase drivers were matched | | -51.75 | | |
+| as above with neutralising devices, 16 um (81fa5b9) | schematic, before the phase drivers were matched | +3.75 | -7.25 | -2.75 | +21.25 |
+| slow tail edge, 15 um | schematic, 5a62d88 | -18.25 | -15.25 | -13.75 | -22.25 |
+| slow tail edge, two starving devices, 15 um | schematic, 5a62d88, trapezoidal | search stopped: no output pulse seen | | | |
+| slow tail edge, 12.75 um (c592673) | schematic, 5a62d88 | -0.75 | -1.75 | -0.75 | +3.25 |
+| slow tail edge, 12.75 um (c592673) | extracted, 3e2d948 | | +8.25 (`signoff sim`) | | +19.25 |
+| slow tail edge, 14.25 um | extracted, 3e2d948 | | -1.75 | | +5.25 |
+| slow tail edge, 14.5 um (in use, e9e903e) | extracted, e9e903e | -2.25 | -3.25 | | |
 
-| comparator | theta (mV) | ramp transition (mV) | search threshold (mV) | ramp - search (mV) |
-|---|---|---|---|---|
-| 1 | -525 | -500.0 | -489.25 | -10.75 |
-| 2 | -375 | -355.0 | -348.75 | -6.25 |
-| 3 | -225 | -215.0 | -209.25 | -5.75 |
-| 4 | -75 | -70.0 | -69.75 | -0.25 |
-| 5 | +75 | +70.0 | +69.75 | +0.25 |
-| 6 | +225 | +215.0 | +209.25 | +5.75 |
-| 7 | +375 | +355.0 | +348.75 | +6.25 |
-| 8 | +525 | +500.0 | +489.25 | +10.75 |
+The neutralising devices were dropped for their cost (0.425 uW at tt in the power bench at
+81fa5b9) and for moving the drawn taps before the strobe; the slow edge with two starving
+devices for the solver's steps across the regeneration (doc/design_notes.md). The design in
+use has 14.5 um input capacitors, set between the two lines before it. Its ss_hot and ff_hot
+figures with no mismatch were not run; with mismatch, see the CI section below.
 
-Only the +-75 mV thresholds agree within the bracket. The whole quantizer puts the others
-further out than the one-eighth-share search, by about 6 mV at +-225 and +-375 mV and by
-10.75 mV at +-525 mV, symmetrically. Case S1 below shows the cause.
+## Comparator: mismatch at the slow corners (schematic string)
 
-## Shared-input search against the one-eighth share (S1)
+    signoff sim signoff/quantizer.toml search --corner ss_cold    # and ss_hot; 30 samples each
 
-The shared mode bisects threshold K on all eight comparators hung on one input (20 kOhm and
-0.5 pF per side). It was run on 2026-12-25, in a folder of its own for each K, with the header and netlist that
-the tt search above wrote:
+At commit c592673, with the schematic string and 12.75 um input capacitors (since changed; the
+CI section has the same row on the design in use): every sample passes at both corners. The worst
+is 16.25 mV at ss_cold (sample 29) and 15.75 mV at ss_hot (sample 17); the samples range from
+5.75 to 16.25 mV and from 3.75 to 15.75 mV. The double-tail comparator gave 51.75 mV at
+ss_cold (4 of 30 samples missed). At 81fa5b9 (neutralising devices) one ss_hot sample stopped:
+comparator 3's latch changed state between two strobes with no comparator output, so the
+search's own ERR node disagreed with it, and the search exited. The same sample, rerun with
+the same circuit in a scratch folder, and with Gear integration, did not stop.
 
-    SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... .venv/bin/python -m measure.search --shared K
+## Kick table, before and after (F1)
 
-| K | theta (mV) | one-eighth share (mV) | shared input (mV) | shared - one-eighth (mV) |
-|---|---|---|---|---|
-| 5 | +75 | +69.75 | +71.25 | +1.50 |
-| 8 | +525 | +489.25 | +497.75 | +8.50 |
+Scratch runs of the search deck at the last search step of comparators 8 and 5, with each
+comparator's input and taps saved. The old comparator (from 0ab2f55) ran with the string and
+phase generator of c592673 (schematic string); the new one is the design in use, e9e903e, on the
+extracted string. "Input" and "taps" are the largest step of the input's and of the taps'
+differential between the strobe and the first output crossing VDD/2, in mV and in % of the
+threshold; "at the decision" is the step 1 ns before that crossing.
 
-At +525 mV the difference exceeds the 3 mV that the plan allows, so the case holds; at +75 mV
-it is within. The shared result at +525 mV (+497.75 mV) lies within the ramp's bracket of 497.5
-to 502.5 mV. The slow corners and ff_hot were not run in the shared mode.
+| comparator | corner | theta | input, peak | taps, peak | input at the decision | taps at the decision | decision (ns) |
+|---|---|---|---|---|---|---|---|
+| double-tail | tt | theta8 | +44.0 (+8.4 %) | +10.3 (+2.0 %) | -0.4 | +0.1 | 6.4 |
+| double-tail | tt | theta5 | +7.4 (+10.0 %) | +1.6 (+2.2 %) | -0.2 | +0.0 | 6.3 |
+| double-tail | ss_cold | theta8 | +31.8 (+6.1 %) | +7.1 (+1.4 %) | -1.5 | -0.1 | 12.8 |
+| double-tail | ss_cold | theta5 | +4.8 (+6.5 %) | +1.3 (+1.8 %) | -0.0 | -0.0 | 13.4 |
+| new | tt | theta8 | -48.3 (-9.2 %) | -39.7 (-7.6 %) | -47.3 | -29.1 | 19.2 |
+| new | tt | theta5 | -14.3 (-19.1 %) | -5.5 (-7.3 %) | -13.9 | +1.9 | 20.2 |
+| new | ss_cold | theta8 | -39.9 (-7.6 %) | -36.5 (-7.0 %) | -37.9 | -30.9 | 35.4 |
+| new | ss_cold | theta5 | -9.7 (-13.0 %) | -5.2 (-6.9 %) | -7.7 | -2.4 | 33.4 |
 
-## Search at ss_cold, no mismatch
+The new comparator kicks harder, not less: its 8 um2 pairs form their channels at the strobe
+and every gate drops by 7 to 19 % of its threshold. What changed is the balance. The
+double-tail's input moved four to five times as far as its taps, in the same direction, and
+every threshold sat 6 to 7 % in. In the new one the thresholds of these same runs are within
+2.25 mV of ideal at tt and 3.25 mV at ss_cold. The step 1 ns before the output crossing is not
+where the latch decides (it regenerates several ns earlier), so the columns "at the decision"
+differ by more than the thresholds show.
 
-    signoff sim signoff/quantizer.toml search --corner ss_cold --samples 0
+## Shared input against the one-eighth share (S1)
 
-Run on 2026-12-25: threshold_error_mv = 28.25, with thresholds at -496.75, -358.25, -216.75,
--72.75, +72.75, +216.75, +358.25 and +496.75 mV. An earlier run of this bench, made before
-trtol=1, stopped in its check strobes (doc/design_notes.md); this one did not.
+    signoff sim signoff/quantizer.toml shared --corner ss_cold
 
-## Search with mismatch at ss_cold (CI)
+At commit 9160170 (schematic string, 12.75 um input capacitors; the CI section has the design
+in use, 5.5 mV): theta5 74.25 mV on the one-eighth share and 73.25 mV on
+the shared input (-1.0 mV), theta8 521.75 and 531.25 mV (+9.5 mV), so the row (3 mV) is
+missed. A scratch variant that cut each comparator's tail off once an output rose gave +6.5 mV
+at ss_cold. With the double-tail comparator the same comparison at tt gave +1.5 and +8.5 mV.
 
-    signoff run signoff/quantizer.toml    # bench search, corner ss_cold, 30 mismatch samples, schematic
+## Comparator decision time at every corner and crossing
 
-26 of the 30 samples pass. Samples 1, 15, 17 and 23 miss; the worst is sample 23, whose
-comparator 1 sits at -473.25 mV, 51.75 mV from its -525 mV threshold; sample 1's comparator 8
-sits at +476.75 mV (48.25 mV off). As at tt, the misses are the +-525 mV thresholds pulled
-toward zero. At ss_hot, in the same run, all 30 samples pass; the worst is sample 15 at
-40.75 mV.
+    signoff sim signoff/quantizer.toml comparator --corner CORNER
+    signoff sim records/crossings.toml comparator --corner CORNER
 
-## Start-up at the other corners
+At commit e9e903e (extracted string), 5 mV past the ideal threshold after a decision 150 mV the
+other way, worst of +-75 and +-525 mV (ss_cold from the CI run):
 
-    signoff sim signoff/quantizer.toml startup --corner ss_cold    # and ss_hot, ff_hot
+| corner | tt | ss_cold | ss_hot | ff_hot | ff_low | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|---|---|---|---|
+| decision_time_us | 0.0185 | 0.0299 | 0.0296 | 0.0129 | 0.0217 | 0.0301 | 0.0128 |
 
-startup_cycles is 7 at each of ss_cold, ss_hot and ff_hot (schematic); CI's run at tt also
-gives 7.
+## Power shares at tt (F2)
+
+    signoff sim signoff/quantizer.toml power --corner tt
+
+| share | schematic string, c592673 (12.75 um input capacitors) | extracted string, e9e903e (CI run) |
+|---|---|---|
+| references (VREFP, VREFN, VCM, counted at 1.8 V) | 0.024 uW | 0.038 uW |
+| VDD: comparators, latches and the string's switch wells | 0.177 uW | 0.178 uW |
+| VDDPG: phase generator, its phase lines and STROBE | 0.149 uW | 0.309 uW |
+| total | 0.350 uW | 0.526 uW |
+
+The bench does not split the comparators from the latches, nor the phase lines from the rest of
+the phase generator. From the string's switch gates (193, 194, 153 and 156 fF on PH1, PH1B,
+PH2 and PH2B) and 30 fF of estimated wire each, the phase lines take about 0.08 uW on the
+schematic; the drawn lines add about 280 fF of wiring each, which accounts for most of the
+0.16 uW that the extracted string adds.
 
 ## Taps at ss_cold (R3)
 
     signoff sim signoff/quantizer.toml taps --corner ss_cold
 
+At commit c592673 (schematic string, 12.75 um input capacitors, a design since changed):
+tap_error_mv 0.63, worst differential reference error 2.03 mV (comparators 1 and 8), B2
+excursion during the strobe 14.2 mV. Not rerun at ss_cold on the design in use; at the
+crossings below (extracted string, e9e903e) the B2 excursion is 9.7 to 11 mV. The B2 excursion misses
+the plan's 1 mV by far: the new comparator's kick is larger, and its balance against the input
+(kick table above) depends on the tap's B nodes following it, so the threshold search, not the
+excursion, is the figure that counts.
+
+## Tap error at ff_hot, separated
+
+Made at commits 0ab2f55 to f310e16, with the double-tail comparator and the schematic string.
+The comparator and the string have changed since, and the runs were not repeated; they stand
+as the record of how the cause was separated. On the design in use the row gives 1.38 mV
+(CI section). The row's own figure, before and after the phase drivers were matched:
+
+    signoff sim signoff/quantizer.toml taps --corner ff_hot
+
+The other lines are scratch runs of the taps bench's decks (measure.taps) at ff_hot, with the
+option or circuit named, and saved outside the repository. "Ideal PH1B" drives PH1B from a
+controlled source as VDD - PH1, and "ideal PH2B" does the same for PH2B.
+
+| phase generator | simulation | tap_error_mv |
+|---|---|---|
+| before the DONE delay | default trtol | 0.633 |
+| PH1B from PH1 | default trtol | 0.633 |
+| PH1B from PH1 | trtol=1 (signoff sim) | 2.663 |
+| PH1B from PH1 | trtol=0.3 | 2.670 |
+| PH1B from PH1 | trtol=1, reltol=1e-4 | 2.674 |
+| PH1B from PH1, ideal PH1B | trtol=1 | 0.336 |
+| PH1B from PH1, ideal PH2B | trtol=1 | 2.603 |
+| matched PH1 drivers | trtol=1 (signoff sim) | 0.584 |
+| matched PH1 drivers, without the two 1 fF wire loads | trtol=0.3 | 0.604 |
+| matched PH1 drivers | default trtol | 0.631 |
+| matched PH1 and PH2 drivers | trtol=1 (signoff sim) | 0.584 |
+
+With the PH1 drivers matched alone, `signoff sim signoff/quantizer.toml startup --corner ff_hot`
+gave 21 cycles (never settled, worst tap RP8 4.66 mV from the ideal tap). With both pairs
+matched it gives 8 cycles at ff_hot, and 8 at tt and ss_cold.
+
+## Crossings of the operating range
+
+records/crossings.toml adds three corners to the project's configuration, kept outside signoff/
+so that CI does not run them. Each bench was run once a corner: the phase generator at f310e16
+(circuits/phasegen.spice has not changed since, and its bench loads it with fixed stand-ins),
+the taps and the comparator at e9e903e with the extracted string.
+
+    signoff sim records/crossings.toml phasegen --corner CORNER
+    signoff sim records/crossings.toml taps --corner CORNER
+
+| corner | process, res and cap | VDD, temperature |
+|---|---|---|
+| ff_low | ff, low | 1.62 V, 70 C |
+| ss_cold_low_rc | ss, low | 1.62 V, 0 C |
+| ff_hot_high_rc | ff, high | 1.98 V, 70 C |
+
+| figure | ff_low | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|
+| strobe_margin_ns | 20.44 | 23.86 | 29.04 |
+| t_nov_fall_ns | 29.62 | 47.80 | 24.47 |
+| t_nov_rise_ns | 29.60 | 47.83 | 24.37 |
+| ph1_width_us | 15.616 | 15.637 | 15.597 |
+| phasegen_nw | 431.1 | 129.0 | 1001 |
+| tap_error_mv | 1.45 | 1.12 | 1.03 |
+| worst differential reference error, mV | 1.10 (comparator 3) | 1.58 (comparator 8) | 1.44 (comparator 8) |
+| tap_settle_us | 0.072 | 0.063 | 0.075 |
+| b2_excursion_mv | 9.74 | 11.0 | 10.0 |
+| decision_time_us | 0.0217 | 0.0301 | 0.0128 |
+
+Every block works at the three crossings and every figure is inside its row's limit. Scratch
+runs of the taps bench with the phase generator from before the drivers were matched (and the
+double-tail comparator) gave tap_error_mv of 3.63, 2.05 and 1.91, ff_low over the 3 mV limit.
+
+## Run cost (R9)
+
+A search run (about 18.6 cycles of the whole string, eight comparators and the phase generator)
+took 85 to 110 s on the schematic string with four to six runs sharing the machine, and 163 to
+213 s on the extracted string, about 5 and 10 s a simulated cycle. The extracted string has 180
+MIM units (52 of them dummies), 384 transistor fingers and 1131 capacitors. Gear integration
+cost a third more than the trapezoidal rule on the same search, and KLU saved 13 %.
+
+## CI run (R9)
+
+    env -i PATH=... PDK_ROOT=... PYTHON_EXE=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
+
+Made on commit e9e903e (the commits after it change only documents and pending reasons). It
+exited 0 in 3424 s: `signoff run signoff/csref.toml` ended SIGNOFF PASS and
+`signoff run signoff/quantizer.toml` SIGNOFF OPEN, every failing item on signoff/pending. The
+quantizer benches simulated the extracted string.
+
 | figure | value |
 |---|---|
-| tap_error_mv (worst tap against Eq. 13) | 0.45 |
-| worst differential reference error | 1.56 mV (comparators 2 and 7) |
-| B2 excursion during the strobe, +-75 mV taps | 6.5 mV |
+| ramp code faults, tt, ss_cold, ss_hot, ff_hot | 0, 0, 0, 0 |
+| ramp transitions at tt (mV) | -530.01, -375.01, -225.01, -75.01, +74.99, +224.99, +374.99, +529.99 |
+| tap_error_mv at ff_hot (csref.toml and quantizer.toml) | 1.38 |
+| startup_cycles, every corner | 3 |
+| threshold_error_mv, worst of 30 samples | 21.75 at ss_cold (sample 3), 22.25 at ss_hot (sample 3), every sample passes |
+| decision_time_us at ss_cold | 0.0299 |
+| power_uw at tt | 0.526 (references 0.038, VDD 0.178, phase generator 0.309) |
+| shared_shift_mv at ss_cold | 5.5 (theta8 +5.5, theta5 -1.0) |
+| phase generator, worst at ff_hot | strobe margin 16.16 ns, non-overlap 14.73 and 14.74 ns, PH1 15.60 us |
+| layout fault (unit strapped to the wrong tap) | caught by LVS |
+| PH1 fault | caught by the start-up row |
 
-The B2 excursion misses the plan's 1 mV. With the first comparator it was 0.25 mV. The double-tail
-comparator kicks its reference inputs much harder, and the VCM switch, although it settles B2
-well within 1 us, does not hold it during the kick. This adds to the threshold error budget.
-
-## Seconds per simulated cycle (R9)
-
-The tt ramp above took 17 min 51 s of wall time for 250 clock cycles, about 4.3 s a cycle, on
-one core while two to five other ngspice runs shared the machine. The plan assumed 1 to 3 s.
-A whole-quantizer run spends about 12 s expanding subcircuits and parsing before its transient.
-
-With trtol=1 (now in every simulation), the ss_hot and ff_hot ramps each took about 31 min of
-wall time, run side by side with other simulations, about 7.5 s a cycle. Both gave 0 code
-faults. The ss_cold ramp gave 0 code faults with the default trtol. In the CI run (trtol=1)
-the ramps at tt, ss_cold, ss_hot and ff_hot each gave 0 code faults.
-
-## CI wall time (R9)
-
-    env HOME=<empty> ./.ci/run    # on a clean clone, 8 cores
-
-2897 s in all, of which `signoff run signoff/quantizer.toml` spent 2671 s on the spec rows and
-207 s on the planted fault. The aim of 30 minutes is missed.
+Core-minutes per bench, from the run folders' times: ramp 156 (four runs, the longest
+40.7 minutes, inside its 90-minute allowance), search 174 (60 runs of up to 3.9 minutes),
+startup 15, shared 8 (one run of three searches), power, taps, comparator and phase generator
+9 together, the PH1 fault about 15 and the csref configuration about 3; about 380 in all. The
+30 minutes aimed at are missed by almost half again; on the schematic string the same benches
+took about half as long.
