@@ -30,14 +30,11 @@ XL8 OP8 ON8 T8 TB8 DEC8 VDD VSS srlatch
 XPG CLK DEC1 DEC2 DEC3 DEC4 DEC5 DEC6 DEC7 DEC8 PH1 PH1B PH2 PH2B STROBE STROBEB VDDPG VSS phasegen
 
 * ESTIMATED WIRE LOAD
-* The input and strobe lines run past all eight comparators, the phase lines along the string.
+* The input and strobe lines run past all eight comparators. The phase lines are drawn with
+* the string, and its extracted netlist carries their wiring.
 CWINP VINP VSS 10f
 CWINN VINN VSS 10f
 CWSTB STROBE VSS 20f
-CWPH1 PH1 VSS 30f
-CWPH1B PH1B VSS 30f
-CWPH2 PH2 VSS 30f
-CWPH2B PH2B VSS 30f
 CWD1 DEC1 VSS 5f
 CWD2 DEC2 VSS 5f
 CWD3 DEC3 VSS 5f

@@ -55,6 +55,13 @@ LINE_PITCH = 0.7
 GLOBAL_GAP = 1.2
 GLOBAL_PITCH = 0.8
 CONNECTOR_PITCH = 1.0
+# Each phase line swings 1.8 V every cycle, so its wiring is paid for in power. At the pitch
+# above, a drawn phase line carried about 300 fF, a third of it to its complement, which swings
+# the other way at the same moment. The phase lines keep this much space on either side and
+# never run beside their complements.
+PHASE_SPACE = 3.0
+PHASES = ("PH1", "PH2", "PH1B", "PH2B")   # no line between two that switch at the same moment
+GATE_PITCH = 1.6         # phase lines in a slice, twice the minimum: they run the slice's depth
 
 # TRIM PLATES BEYOND THE GLOBAL LINES (um)
 TRIM_LEFT = 7.0          # band of a tap, from its tap line
@@ -328,7 +335,11 @@ class Layout:
         self.pitch_x = self.plate_w + CHANNEL
         self.pitch_y = self.plate_h + PLATE_GAP
         self.verticals = defaultdict(list)     # net -> [(layer, x, y low, y high)]
-        self.ports = [port for port in gen_csref.PORTS if port not in {t.node for t in taps}]
+        ports = [port for port in gen_csref.PORTS if port not in {t.node for t in taps}]
+        # Global lines from the slices outward: the static lines, the phases, and VSS last,
+        # next to the trim plates.
+        static = [port for port in ports if port not in PHASES and port != "VSS"]
+        self.ports = static + [net for net in PHASES if net in ports] + ["VSS"]
         self.line_ends = {}
 
     # GEOMETRY OF THE ARRAY
@@ -437,7 +448,7 @@ class Layout:
         local = [tap.node, tap.c1, tap.c2]
         nets = {net for fet in tap.fets for net in (fet.drain, fet.source)}
         shared = sorted(nets - set(local)) + ["VDD"]
-        gates = sorted({fet.gate for fet in tap.fets})
+        gates = [net for net in PHASES if net in {fet.gate for fet in tap.fets}]
         start = self.plate_x(2 * index + 1) + self.plate_w / 2 - LINE_PITCH
         # VSS runs between the tap's line and B1, which would otherwise couple along the slice
         order = [tap.node, "VSS", tap.c1, tap.c2] + shared
@@ -449,7 +460,7 @@ class Layout:
         # the tap unequally as they cross.
         lines["SHIELD"] = gate_start
         for i, net in enumerate(gates):
-            lines[net] = gate_start - LINE_PITCH * (i + 1)
+            lines[net] = gate_start - GATE_PITCH * (i + 1)
         return lines, right, local
 
     def slice(self, canvas, tap, index, d_start, tracks):
@@ -580,8 +591,8 @@ class Layout:
         # global lines and the slices' drops to them
         x_far = max(x for drops in self.global_taps.values() for x, _ in drops) + 0.5
         d_global = {}
-        for i, net in enumerate(self.ports):
-            d_global[net] = d_end + GLOBAL_GAP + i * GLOBAL_PITCH
+        for net, offset in zip(self.ports, self.offsets(GLOBAL_PITCH)):
+            d_global[net] = d_end + GLOBAL_GAP + offset
             x_near = self.connector_x(net)
             canvas.hline(MET3, x_near - 0.25, x_far, d_global[net], 0.4)
             canvas.via3(x_near, d_global[net])
@@ -679,10 +690,26 @@ class Layout:
         self.posts(canvas, right - 0.4, plate, end)
         return end
 
+    def offsets(self, pitch):
+        """Distance of each global line (in self.ports order) from the first, phases apart."""
+        result, at = [], 0.0
+        for i, net in enumerate(self.ports):
+            if i > 0:
+                at += PHASE_SPACE if net in PHASES or self.ports[i - 1] in PHASES else pitch
+            result.append(at)
+        return result
+
     def connector_x(self, net):
         order = ["VSS"] + [port for port in self.ports if port != "VSS"]
         left = self.ring()[0]
-        return left - 1.0 - CONNECTOR_PITCH * order.index(net)
+        at, previous = 0.0, None
+        for name in order:
+            if previous is not None:
+                at += PHASE_SPACE if name in PHASES or previous in PHASES else CONNECTOR_PITCH
+            if name == net:
+                return left - 1.0 - at
+            previous = name
+        raise KeyError(net)
 
     def build(self):
         self.array()
