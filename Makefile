@@ -14,23 +14,30 @@ $(PYTHON): requirements.txt
 
 # RAMP AT TYPICAL, CODES PRINTED
 demo: $(PYTHON) layout
-	@echo "The ramp takes 40 to 50 minutes on one core and prints nothing until it ends."
+	@echo "The ramp takes about 25 minutes on one core and prints nothing until it ends."
 	signoff sim signoff/quantizer.toml ramp --corner tt --samples 0
 	$(PYTHON) -m measure.ramp --codes --raw $(RAMP_DIR)/ramp.raw
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# Each configuration is run whole; the verdict is the last line of its log.
+# Each configuration is run whole, all of them side by side: the string's drawn checks hold a
+# core or two for a few minutes while the quantizer's benches start. The verdict is the last
+# line of each log.
 signoff: $(PYTHON) layout
 	@mkdir -p build/ci
 	@for config in $(RUNS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config > build/ci/$$name.log 2>&1; status=$$?; \
-		tail -n 40 build/ci/$$name.log; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
+		( signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status ) & \
+	done; wait; \
+	status=0; \
+	for config in $(RUNS); do \
+		name=$$(basename $$config .toml); \
+		echo; echo "== signoff run $$config"; tail -n 40 build/ci/$$name.log; \
+		code=$$(cat build/ci/$$name.status 2>/dev/null || echo 1); \
+		[ "$$code" -eq 0 ] || status=$$code; \
+	done; exit $$status
 
 check: test signoff
 

@@ -40,6 +40,10 @@ CT6 T6 0 10f
 CT7 T7 0 10f
 CT8 T8 0 10f
 
+* Device bypass (a device is not evaluated again while its terminal voltages stay within the
+* solver's tolerances) took 31 % off this bench at tt and left every code and transition as
+* they were (doc/records.md). The taps and power benches keep it off: it moved held taps.
+.option bypass=1
 .tran 0.1u {tlast + period/2 + 1u} 0 0.5u
 .control
 set filetype=binary

@@ -146,6 +146,11 @@ Berr8 0 ERR8 I = v(step) * (v(q8) > {vdd/2} ? -1 : 1)
 Cerr8 ERR8 0 1
 Rerr8 ERR8 0 1e12
 
+* Device bypass took a fifth to a quarter off this bench. Every threshold stayed within 0.5 mV
+* of the search without it at tt and ss_cold, and of a search at trtol=0.5 at ss_hot
+* (doc/records.md). The taps and power benches keep it off.
+.option bypass=1
+
 .control
 set num_threads=1
 set filetype=binary

@@ -36,6 +36,9 @@ CT6 T6 0 10f
 CT7 T7 0 10f
 CT8 T8 0 10f
 
+* Device bypass took a third off this bench at tt for the same count of cycles
+* (doc/records.md); the taps and power benches keep it off.
+.option bypass=1
 .tran 0.1u {20*period + period/2} 0 0.5u
 .control
 set filetype=binary

@@ -14,7 +14,7 @@ from measure import rawfile
 from measure.ramp import THETA_MV, at, crossings, require
 
 PERIOD = 31.25e-6
-SETTLE_CYCLES = 6
+SETTLE_CYCLES = 4  # the string settles within 3 cycles of power-up at every corner (startup)
 STEPS_MV = (32.0, 16.0, 8.0, 4.0, 2.0, 1.0, 0.5)
 SPAN_MV = 64.0
 CHECK_MV = 10.0

@@ -81,7 +81,8 @@ requirements.txt in .venv, and draw the string into build/layout with the design
 Python, which has klayout.db):
 
 - `make demo` runs the ramp on the whole quantizer at the typical corner and prints the codes.
-  It takes 40 to 50 minutes on one core and prints nothing until the ramp ends.
+  It takes about 25 minutes on one core (22 minutes alone on the design machine) and prints
+  nothing until the ramp ends; it says so before it starts.
 - `make check` runs the pytest cases and then `signoff run` whole on each configuration in
   signoff/.
 

@@ -96,9 +96,11 @@ the own tap stacks it on met3 between tap plates on met2 and met4. The plate are
 in TRIM in layout/csref.py and were calibrated on the extracted string, so that both B nets of
 a tap have the same capacitance a unit to the outside and to their own tap. They must be
 recalibrated whenever the wiring changes. Rows under 6 um2 are left out, because the fixed
-part of a row is then larger than the trim. At ff_hot on the trimmed string the references of
-comparators 1 to 8 read +1.44, +1.68, +1.18, -0.53, -0.07, 0.00, -0.97 and -1.94 mV, with a tap
-error of 1.38 mV. The bands add about 19 um to each bank (192.2 x 403.9 um in all).
+part of a row is then larger than the trim. The trim was calibrated before the phase lines were
+redrawn (c50477a) and has not been calibrated again since; on the string of c50477a at ff_hot
+(`signoff sim signoff/quantizer.toml taps --corner ff_hot`, extracted string) the references
+of comparators 1 to 8 read +0.95, +0.48, +1.15, -0.53, -0.05, +0.08, -0.47 and -1.39 mV, with
+a tap error of 1.41 mV. The bands add about 19 um to each bank (200.2 x 425.9 um in all).
 
 ## Checks
 
@@ -110,14 +112,17 @@ neighbouring tap and must fail LVS.
 
 ## Phase-line charge
 
-The drawn phase lines are too heavy. In the extraction PH1, PH1B, PH2 and PH2B carry 313, 311,
-287 and 271 fF, against the 30 fF a line that the schematic estimated, and the power bench at
-tt gives 0.526 uW with the drawn string against 0.350 uW with its schematic (the phase
-generator's share 0.309 against 0.149 uW). About 110 fF of each line is coupling to a
-neighbouring phase line: the gate lines of every slice run side by side in the order PH1,
-PH1B, PH2, PH2B (and the global lines in the port order), so each phase lies beside its
-complement, which swings the other way, and that coupling costs twice its value again. The
-order PH1, PH2B, VSS, PH1B, PH2 would put together only lines that move the same way, which we
-estimate at about 70 nW less, not yet enough; the slice gate lines must also be shorter or
-narrower. This is not done, and the power row stands on
-signoff/pending.
+Each phase line swings 1.8 V every cycle, so its wiring is paid for in power. The first drawing
+ran the gate lines of every slice side by side in the order PH1, PH1B, PH2, PH2B, and the global
+lines in the port order, so each phase lay beside its complement, which swings the other way at
+the same moment. Its extraction gave PH1, PH1B, PH2 and PH2B 313, 311, 287 and 271 fF of wiring,
+about 110 fF of each to the complement, and the power bench at tt gave 0.526 uW.
+
+The lines are now drawn in the order PH1, PH2, PH1B, PH2B (no line between two that switch at
+the same moment), at twice the minimum pitch inside a slice (GATE_PITCH) and with 3 um of space
+on either side of a global phase line and its connector (PHASE_SPACE). The extraction gives
+193 to 235 fF a line, 9 to 14 fF of it to the complement, and the power bench at tt gives
+0.433 uW (`signoff sim signoff/quantizer.toml power --corner tt`, extracted string). A trial with
+8 um of space and a 2.4 um gate pitch, extracted but not kept, gave 212 to 259 fF: wider space
+turns coupling to the neighbours into coupling to the substrate, and what is left is the length
+of the lines and the gate feed of each finger. The power row stands on signoff/pending.

@@ -78,6 +78,16 @@ Failures met while designing, with their cause and fix.
   with 193, 194, 153 and 156 fF, 1.25 pC a cycle or about 72 nW at tt, against 30 nW in the
   plan's budget. The sizes are at the minimum that leaves room for half-size dummies (0.84 um
   a unit), so the overrun is carried inside the 0.4 uW limit.
+- **The drawn phase lines took the power over its limit.** On the extracted string the power
+  bench at tt gave 0.526 uW against 0.350 uW on the schematic: each phase line carried 271 to
+  313 fF of wiring, a third of it to its complement, which swings the other way at the same
+  moment and so costs twice. The lines are now drawn apart from their complements (order PH1,
+  PH2, PH1B, PH2B, 3 um of space beside each global phase line, twice the minimum pitch in a
+  slice): 193 to 235 fF a line and 0.433 uW (references 0.032, VDD 0.178, phase generator
+  0.222 uW). A third attempt with wider space gave 212 to 259 fF, so spacing has done what it
+  can. Not fixed: what is left is the lines' length, the switches' gate charge (the PMOS at
+  L = 0.35 um carry most of it) and the comparators' precharge, which need a circuit change.
+  The power row stands on signoff/pending at 0.433 uW.
 
 ## Output latch and DONE
 
@@ -186,6 +196,14 @@ their failures shaped it.
   and with trtol=1 and reltol=1e-4, the figure is 2.67 mV, so the trtol=1 figure is the
   converged one. The default took too few points across the 0.5 ns fall of PH1, where the
   error arises (see Capacitor string).
+- **A longer step limit gave a wrong code.** To shorten the ramp, its step limit was raised
+  from 0.5 to 2 us (with device bypass). The ramp at tt then gave one code fault (comparator 1
+  high at -565 mV) and transition 8 at ss_hot moved by 5 mV, so between the clock edges the
+  state that the next decision starts from is not resolved with long steps. The limit stays at
+  0.5 us. Device bypass, which left every ramp code and transition at tt as it was and every
+  threshold within 0.5 mV of a finer-tolerance search, is used in the ramp, start-up and
+  search benches, and not in the taps and power benches, whose figures it moved
+  (doc/records.md, Run cost).
 
 ## Threshold search
 

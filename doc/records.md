@@ -8,6 +8,14 @@ blocks are always schematics with estimated wire loads. Scratch runs were made w
 
     SIGNOFF_HEADER=... SIGNOFF_NETLIST=... SIGNOFF_DIR=... .venv/bin/python -m measure.search
 
+The commits 81fa5b9, 5a62d88, c592673, 3e2d948, 9160170, f310e16 and e9e903e named below were
+made in a working copy whose commits were lost before they reached the repository; its files
+were recovered and committed again as d28bf20 to 5ab7772, which hold the design of e9e903e.
+The records made on those commits stand as they were made, and the commit names say which
+design they measured; the earlier designs are no longer in the history. Commit c50477a draws
+the phase lines apart from their complements and changes the extracted string; the records
+that it moves are marked with it.
+
 ## Comparator: thresholds with no mismatch (F1)
 
 Search with the one-eighth share per comparator. The first line is the double-tail comparator
@@ -161,7 +169,8 @@ matched it gives 8 cycles at ff_hot, and 8 at tt and ss_cold.
 records/crossings.toml adds three corners to the project's configuration, kept outside signoff/
 so that CI does not run them. Each bench was run once a corner: the phase generator at f310e16
 (circuits/phasegen.spice has not changed since, and its bench loads it with fixed stand-ins),
-the taps and the comparator at e9e903e with the extracted string.
+the comparator at e9e903e, and the taps again at c50477a, whose extracted string has the
+redrawn phase lines (at e9e903e they gave 1.45, 1.12 and 1.03 mV of tap error).
 
     signoff sim records/crossings.toml phasegen --corner CORNER
     signoff sim records/crossings.toml taps --corner CORNER
@@ -179,10 +188,10 @@ the taps and the comparator at e9e903e with the extracted string.
 | t_nov_rise_ns | 29.60 | 47.83 | 24.37 |
 | ph1_width_us | 15.616 | 15.637 | 15.597 |
 | phasegen_nw | 431.1 | 129.0 | 1001 |
-| tap_error_mv | 1.45 | 1.12 | 1.03 |
-| worst differential reference error, mV | 1.10 (comparator 3) | 1.58 (comparator 8) | 1.44 (comparator 8) |
-| tap_settle_us | 0.072 | 0.063 | 0.075 |
-| b2_excursion_mv | 9.74 | 11.0 | 10.0 |
+| tap_error_mv | 1.44 | 1.13 | 1.06 |
+| worst differential reference error, mV | 1.21 (comparator 3) | 1.48 (comparator 3) | 1.02 (comparator 8) |
+| tap_settle_us | 0.073 | 0.066 | 0.075 |
+| b2_excursion_mv | 9.71 | 10.96 | 10.02 |
 | decision_time_us | 0.0217 | 0.0301 | 0.0128 |
 
 Every block works at the three crossings and every figure is inside its row's limit. Scratch
@@ -196,6 +205,49 @@ took 85 to 110 s on the schematic string with four to six runs sharing the machi
 213 s on the extracted string, about 5 and 10 s a simulated cycle. The extracted string has 180
 MIM units (52 of them dummies), 384 transistor fingers and 1131 capacitors. Gear integration
 cost a third more than the trapezoidal rule on the same search, and KLU saved 13 %.
+
+At c50477a, a scratch copy of the ramp's deck at tt cut to 8 cycles (250 us) and run by
+ngspice alone with `rusage all`: 5167 equations, 3520 accepted and 1109 rejected time points,
+21738 iterations, 47.4 s of analysis of which 35.0 s is device evaluation, 6.8 s factoring and
+1.8 s solving, and 8.7 s of subcircuit and parameter expansion before it. A cycle has about 423
+time points: about 150 in the 30 ns after CLK rises (the decisions), about 110 in the 500 ns
+after CLK falls (the string's phases), and about 60 from the 0.5 us step limit between. Seven
+copies run side by side with the ramp took 57 to 75 s each against 71.5 s for one copy alone,
+so eight single-thread runs do not slow each other on this machine; the long CI runs of before
+came from more work, not from sharing.
+
+Device bypass (`.option bypass=1`: a device is not evaluated again while its terminal voltages
+stay within the solver's tolerances) cut the device evaluation of the same copy from 35.0 to
+23.6 s with the same points and iterations. On whole benches, each run once with `signoff sim
+... --samples 0` while four to seven other runs shared the machine (the search also with 4
+settle cycles in place of 6, since the string settles within 3 cycles at every corner):
+
+| bench, corner | before (c50477a) | bypass | bypass, 4 settle cycles |
+|---|---|---|---|
+| ramp, tt | 1949 s (7.8 s a cycle), code faults 0 | 1340 s (5.4 s a cycle), the same eight transitions | |
+| ramp, ss_hot | | 1331 s, code faults 0 | |
+| search, tt | 147 s | 108 s | 92 s |
+| search, ss_cold | 151 s | 121 s | 89 s |
+| search, ss_hot | 142 s | 115 s | 77 s |
+| startup, tt | 195 s, 3 cycles | 131 s, 3 cycles | |
+
+The thresholds moved by no more than the search's resolution. At ss_hot (mV, comparators 1
+to 8):
+
+| setting | thresholds |
+|---|---|
+| trtol=1 (before) | -522.75 -372.75 -222.75 -74.75 +74.25 +222.25 +372.25 +521.75 |
+| trtol=0.5, no bypass (reference) | -523.75 -373.25 -222.75 -74.75 +74.25 +222.75 +372.75 +522.25 |
+| trtol=1, bypass, 4 settle cycles (in use) | -523.75 -373.25 -222.75 -74.75 +74.75 +222.75 +372.75 +522.25 |
+
+The setting in use lies within 0.5 mV of the finer-tolerance reference at every threshold, and
+trtol=1 without bypass within 1 mV of it. At tt and ss_cold the three settings agree within
+0.5 mV. The taps bench keeps bypass off: at ff_hot it moved the taps by up to 0.5 mV and the
+change of a tap from cycle to cycle from 0.004 to 0.19 mV, figures that its row reads to a
+tenth of a mV. The power bench keeps it off too.
+
+A step limit of 2 us in place of 0.5 us in the ramp (with bypass) gave one code fault at tt
+(comparator 1 at -565 mV) and moved transition 8 at ss_hot by 5 mV, so the limit stays.
 
 ## CI run (R9)
 
