@@ -151,6 +151,10 @@ Rerr8 ERR8 0 1e12
 * (doc/records.md). The taps and power benches keep it off.
 .option bypass=1
 
+* Each ERR node hangs on 1 F and 1 TOhm alone, so the operating point leaves it wherever the
+* solver's current tolerance allows (0.49 mV once, at ss_hot sample 4). It starts at zero.
+.ic v(ERR1)=0 v(ERR2)=0 v(ERR3)=0 v(ERR4)=0 v(ERR5)=0 v(ERR6)=0 v(ERR7)=0 v(ERR8)=0
+
 .control
 set num_threads=1
 set filetype=binary

@@ -24,7 +24,7 @@ CI, its command and result are in ``doc/records.md``.
        with the strobe switch above the latch and outputs reset low, so only the drain swing
        kicks. A kit MIM capacitor sits on each reference input. The search feeds each
        comparator through its one-eighth share of the input (160 kOhm, 62.5 fF per side).
-     - ``ramp`` at every corner; the project row ``shared_input`` (S1).
+     - ``ramp`` at every corner; the project rows ``shared_input_5`` and ``shared_input_8`` (S1).
    * - R2
      - ff_hot, tap RP8. If STROBE falls inside PH1, the reference device's channel charge
        returns onto another network and V_A2 moves 16 to 26 mV off Eq. 13. At ss_cold a slow
@@ -101,8 +101,9 @@ CI, its command and result are in ``doc/records.md``.
        string, 8.5 mV at tt with the double-tail). Cutting each
        tail off at its decision gave 6.5 mV. The threshold row keeps the one-eighth share,
        as the specification's search defines it.
-     - Project row ``shared_input`` (bench ``shared``, at ss_cold, limit 3 mV), listed on
-       signoff/pending with its figure.
+     - Project rows ``shared_input_5`` and ``shared_input_8`` (benches ``shared5`` and
+       ``shared8``, at ss_cold, limit 3 mV); ``shared_input_8`` is listed on signoff/pending
+       with its figure.
    * - S2
      - The comparator outputs reset low. An active-low latch would see both inputs active at
        every reset and read 11111111 at the falling edge of CLK.

@@ -84,7 +84,7 @@ differ by more than the thresholds show.
 
 ## Shared input against the one-eighth share (S1)
 
-    signoff sim signoff/quantizer.toml shared --corner ss_cold
+    signoff sim signoff/quantizer.toml shared --corner ss_cold    # since split into shared5 and shared8
 
 At commit 9160170 (schematic string, 12.75 um input capacitors; the CI section has the design
 in use, 5.5 mV): theta5 74.25 mV on the one-eighth share and 73.25 mV on
