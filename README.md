@@ -31,23 +31,23 @@ signoff/pending lists every row that is not met, with its reason.
 |---|---|---|---|---|
 | ramp codes, typical | 0 faults | 0 | ramp, tt | met |
 | ramp codes, every corner | 0 faults | 0, 0, 0 | ramp, ss_cold, ss_hot, ff_hot | met |
-| tap settling, drawn string | 3 mV | 1.38 mV | taps (csref.toml), ff_hot | met |
-| tap settling | 3 mV | 1.38 mV | taps, ff_hot | met |
+| tap settling, drawn string | 3 mV | 1.41 mV | taps (csref.toml), ff_hot | met |
+| tap settling | 3 mV | 1.41 mV | taps, ff_hot | met |
 | start-up | 16 cycles | 3, 3, 3, 3 | startup, tt, ss_cold, ss_hot, ff_hot | met |
-| threshold error | 45 mV | 21.75 mV at ss_cold, 22.25 mV at ss_hot (worst of 30 samples each, every sample passes) | search, ss_cold and ss_hot, 30 samples each | met |
+| threshold error | 45 mV | 22.25 mV at ss_cold, 22.75 mV at ss_hot (worst of 30 samples each, every sample passes) | search, ss_cold and ss_hot, 30 samples each | met |
 | decision time, 5 mV | 2 us | 0.0299 us | comparator, ss_cold | met |
-| power | 0.4 uW | 0.526 uW (phase generator 0.309 uW); 0.350 uW with the schematic string in `signoff sim` (doc/records.md) | power, tt | pending |
+| power | 0.4 uW | 0.433 uW (references 0.032, comparators and latches 0.178, phase generator 0.222 uW); 0.350 uW with the schematic string in `signoff sim` (doc/records.md) | power, tt | pending |
 | model agreement | 8 mV | not built | model | pending |
 | SQNR | 85 dB | not built | search (model) | pending |
 | encoder rows | | not built | encoder, flow | pending |
 
-Project rows, from the same run: the shared-input search puts theta5 and theta8 -1.0 and +5.5 mV from
-the one-eighth share at ss_cold (shared, limit 3 mV, missed, pending); on the phase generator
+Project rows, from the same run: the shared-input search puts theta5 -0.5 mV from the one-eighth
+share at ss_cold (shared5, limit 3 mV, met) and theta8 +6.0 mV (shared8, missed, pending); on the phase generator
 (every corner, worst shown) STROBE falls 16.16 ns before PH2 ends (limit 10 ns), the
 non-overlap times are 14.73 and 14.74 ns (limit 10 ns) and PH1 lasts 15.60 us (limit 1 us).
 
-The specification's stretch rows gate nothing: threshold error within 30 mV is met (22.25 mV), and
-power under 0.2 uW is missed (0.526 uW).
+The specification's stretch rows gate nothing: threshold error within 30 mV is met (22.75 mV), and
+power under 0.2 uW is missed (0.433 uW).
 
 ## Blocks
 
@@ -87,10 +87,9 @@ Python, which has klayout.db):
   signoff/.
 
 CI runs `.ci/run`, which calls `make check`, prints signoff/pending and its own wall time.
-On a clean clone with an empty HOME, .ci/run took 3424 s (57 minutes) on 8 cores, over the
-30 minutes aimed at: the extracted string doubles the cost of every quantizer bench, and the
-four ramps (about 40 minutes each) and 60 search samples take about 330 of the 380
-core-minutes (doc/records.md).
+On a clean clone with an empty HOME, .ci/run took 1672 s (28 minutes) on 8 cores, inside the
+30 minutes aimed at: the four ramps (23 minutes each at most) and the 60 search samples take
+173 of the quantizer's 200 core-minutes (doc/records.md).
 
 The project needs `signoff`, the sign-off command installed on the design machines, as well as
 ngspice, Magic, netgen, KLayout and the SKY130 PDK under $PDK_ROOT. signoff judges every row of

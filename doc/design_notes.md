@@ -207,6 +207,13 @@ their failures shaped it.
 
 ## Threshold search
 
+- **A search sample stopped on its own ERR node.** In a CI run at 13b6fd4, ss_hot sample 4
+  stopped at its first step: comparator 8's ERR node stood at 0.49 mV before any step had
+  moved it. Each ERR node hangs on 1 F and 1 TOhm alone, so the operating point leaves it
+  wherever the solver's current tolerance allows, and the search's cross-check of ERR against
+  its own bisection stopped the run. The search deck now starts every ERR node at zero with
+  .ic; the same sample then gives 5.75 mV, and another (ss_hot sample 5) moved one threshold by
+  0.5 mV.
 - **The search at ss_cold with no mismatch once stopped in its check strobes:** comparators 1
   and 7 did not follow +-10 mV about their found thresholds. That run was made before trtol=1
   applied to every simulation, and its cause was not separated. The same bench now gives

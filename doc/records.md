@@ -34,6 +34,7 @@ all scratch runs except where a command is named. Each figure is the threshold e
 | slow tail edge, 12.75 um (c592673) | extracted, 3e2d948 | | +8.25 (`signoff sim`) | | +19.25 |
 | slow tail edge, 14.25 um | extracted, 3e2d948 | | -1.75 | | +5.25 |
 | slow tail edge, 14.5 um (in use, e9e903e) | extracted, e9e903e | -2.25 | -3.25 | | |
+| slow tail edge, 14.5 um (in use) | extracted, c50477a (phase lines redrawn); search with bypass and 4 settle cycles, before its ERR nodes were started at zero (1d4631b) | -1.75 (`signoff sim`) | -3.25 (`signoff sim`) | -2.75 (`signoff sim`) | +2.75 (`signoff sim`) |
 
 The neutralising devices were dropped for their cost (0.425 uW at tt in the power bench at
 81fa5b9) and for moving the drawn taps before the strobe; the slow edge with two starving
@@ -87,22 +88,27 @@ differ by more than the thresholds show.
     signoff sim signoff/quantizer.toml shared --corner ss_cold    # since split into shared5 and shared8
 
 At commit 9160170 (schematic string, 12.75 um input capacitors; the CI section has the design
-in use, 5.5 mV): theta5 74.25 mV on the one-eighth share and 73.25 mV on
+in use, 6.0 mV at theta8 and 0.5 mV at theta5): theta5 74.25 mV on the one-eighth share and 73.25 mV on
 the shared input (-1.0 mV), theta8 521.75 and 531.25 mV (+9.5 mV), so the row (3 mV) is
 missed. A scratch variant that cut each comparator's tail off once an output rose gave +6.5 mV
 at ss_cold. With the double-tail comparator the same comparison at tt gave +1.5 and +8.5 mV.
+
+At commit 1d4631b (extracted string), `signoff sim signoff/quantizer.toml shared5 --corner tt`
+and `shared8 --corner tt`: theta5 75.75 mV on the one-eighth share and 75.25 mV on the shared
+input (-0.5 mV), theta8 523.25 and 529.25 mV (+6.0 mV), the same shifts as at ss_cold in CI.
 
 ## Comparator decision time at every corner and crossing
 
     signoff sim signoff/quantizer.toml comparator --corner CORNER
     signoff sim records/crossings.toml comparator --corner CORNER
 
-At commit e9e903e (extracted string), 5 mV past the ideal threshold after a decision 150 mV the
-other way, worst of +-75 and +-525 mV (ss_cold from the CI run):
+At commit 1d4631b (extracted string, as drawn at c50477a), 5 mV past the ideal threshold after a
+decision 150 mV the other way, worst of +-75 and +-525 mV (ss_cold from the CI run). At e9e903e
+the same runs gave the same figures but 0.0217 us at ff_low:
 
 | corner | tt | ss_cold | ss_hot | ff_hot | ff_low | ss_cold_low_rc | ff_hot_high_rc |
 |---|---|---|---|---|---|---|---|
-| decision_time_us | 0.0185 | 0.0299 | 0.0296 | 0.0129 | 0.0217 | 0.0301 | 0.0128 |
+| decision_time_us | 0.0185 | 0.0299 | 0.0296 | 0.0129 | 0.0218 | 0.0301 | 0.0128 |
 
 ## Power shares at tt (F2)
 
@@ -169,7 +175,7 @@ matched it gives 8 cycles at ff_hot, and 8 at tt and ss_cold.
 records/crossings.toml adds three corners to the project's configuration, kept outside signoff/
 so that CI does not run them. Each bench was run once a corner: the phase generator at f310e16
 (circuits/phasegen.spice has not changed since, and its bench loads it with fixed stand-ins),
-the comparator at e9e903e, and the taps again at c50477a, whose extracted string has the
+the comparator again at 1d4631b and the taps at c50477a, whose extracted string has the
 redrawn phase lines (at e9e903e they gave 1.45, 1.12 and 1.03 mV of tap error).
 
     signoff sim records/crossings.toml phasegen --corner CORNER
@@ -192,7 +198,7 @@ redrawn phase lines (at e9e903e they gave 1.45, 1.12 and 1.03 mV of tap error).
 | worst differential reference error, mV | 1.21 (comparator 3) | 1.48 (comparator 3) | 1.02 (comparator 8) |
 | tap_settle_us | 0.073 | 0.066 | 0.075 |
 | b2_excursion_mv | 9.71 | 10.96 | 10.02 |
-| decision_time_us | 0.0217 | 0.0301 | 0.0128 |
+| decision_time_us | 0.0218 | 0.0301 | 0.0128 |
 
 Every block works at the three crossings and every figure is inside its row's limit. Scratch
 runs of the taps bench with the phase generator from before the drivers were matched (and the
@@ -213,8 +219,7 @@ ngspice alone with `rusage all`: 5167 equations, 3520 accepted and 1109 rejected
 time points: about 150 in the 30 ns after CLK rises (the decisions), about 110 in the 500 ns
 after CLK falls (the string's phases), and about 60 from the 0.5 us step limit between. Seven
 copies run side by side with the ramp took 57 to 75 s each against 71.5 s for one copy alone,
-so eight single-thread runs do not slow each other on this machine; the long CI runs of before
-came from more work, not from sharing.
+so eight single-thread runs sharing the 8 cores did not slow each other in this test.
 
 Device bypass (`.option bypass=1`: a device is not evaluated again while its terminal voltages
 stay within the solver's tolerances) cut the device evaluation of the same copy from 35.0 to
@@ -253,28 +258,39 @@ A step limit of 2 us in place of 0.5 us in the ramp (with bypass) gave one code 
 
     env -i PATH=... PDK_ROOT=... PYTHON_EXE=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
 
-Made on commit e9e903e (the commits after it change only documents and pending reasons). It
-exited 0 in 3424 s: `signoff run signoff/csref.toml` ended SIGNOFF PASS and
+Made on commit 1d4631b (the commits after it change only documents and pending reasons). It
+exited 0 in 1672 s (27.9 minutes): `signoff run signoff/csref.toml` ended SIGNOFF PASS and
 `signoff run signoff/quantizer.toml` SIGNOFF OPEN, every failing item on signoff/pending. The
-quantizer benches simulated the extracted string.
+two configurations ran side by side. The quantizer benches simulated the extracted string.
 
 | figure | value |
 |---|---|
 | ramp code faults, tt, ss_cold, ss_hot, ff_hot | 0, 0, 0, 0 |
 | ramp transitions at tt (mV) | -530.01, -375.01, -225.01, -75.01, +74.99, +224.99, +374.99, +529.99 |
-| tap_error_mv at ff_hot (csref.toml and quantizer.toml) | 1.38 |
+| ramp transitions at ss_cold and at ss_hot (mV) | -530.01, -375.01, -220.01, -75.01, +74.99, +219.99, +374.99, +529.99 |
+| ramp transitions at ff_hot (mV) | -535.01, -380.01, -225.01, -75.01, +74.99, +224.99, +379.99, +529.99 |
+| tap_error_mv at ff_hot (csref.toml and quantizer.toml) | 1.41 |
 | startup_cycles, every corner | 3 |
-| threshold_error_mv, worst of 30 samples | 21.75 at ss_cold (sample 3), 22.25 at ss_hot (sample 3), every sample passes |
+| threshold_error_mv, worst of 30 samples | 22.25 at ss_cold (sample 3), 22.75 at ss_hot (sample 3), every sample passes (pass fraction 1 at both) |
 | decision_time_us at ss_cold | 0.0299 |
-| power_uw at tt | 0.526 (references 0.038, VDD 0.178, phase generator 0.309) |
-| shared_shift_mv at ss_cold | 5.5 (theta8 +5.5, theta5 -1.0) |
+| power_uw at tt | 0.433 (references 0.032, VDD 0.178, phase generator 0.222) |
+| shared_shift_mv at ss_cold | theta8 +6.0 (shared8), theta5 -0.5 (shared5) |
 | phase generator, worst at ff_hot | strobe margin 16.16 ns, non-overlap 14.73 and 14.74 ns, PH1 15.60 us |
 | layout fault (unit strapped to the wrong tap) | caught by LVS |
 | PH1 fault | caught by the start-up row |
 
-Core-minutes per bench, from the run folders' times: ramp 156 (four runs, the longest
-40.7 minutes, inside its 90-minute allowance), search 174 (60 runs of up to 3.9 minutes),
-startup 15, shared 8 (one run of three searches), power, taps, comparator and phase generator
-9 together, the PH1 fault about 15 and the csref configuration about 3; about 380 in all. The
-30 minutes aimed at are missed by almost half again; on the schematic string the same benches
-took about half as long.
+Core-minutes per bench of the quantizer configuration, from the run folders' times: ramp 86.8
+(four runs, the longest 23.0 minutes at tt, inside its 60-minute allowance), search 86.5 (60
+runs of up to 2.1 minutes), startup 8.8, the PH1 fault 6.9 (start-up at four corners, after
+the rows), shared5 and shared8 4.6 (two searches each, side by side), phase generator 2.4,
+taps 2.2, power 1.5, comparator 0.9; 200 in all. The csref configuration took 2.5 minutes
+beside it. The ramps and the searches end together at about 23 minutes; the shared-input
+benches, queued after the 60 searches, and then the fault take the last 4.5 minutes. CI is
+inside the 30 minutes aimed at, but not under 25: the ramp alone takes 23 minutes, and the
+fault runs only after every row.
+
+The run before it, on 13b6fd4 (the shared comparison still one bench of three searches in a
+row), took 1846 s and failed: one ss_hot search sample stopped because its ERR node had started
+0.49 mV off zero (doc/design_notes.md, Threshold search). The run on e9e903e, before device
+bypass, took 3424 s (ramp 156 core-minutes, the longest run 40.7 minutes; search 174; about 380
+in all).
