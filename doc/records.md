@@ -289,6 +289,9 @@ benches, queued after the 60 searches, and then the fault take the last 4.5 minu
 inside the 30 minutes aimed at, but not under 25: the ramp alone takes 23 minutes, and the
 fault runs only after every row.
 
+A second clean-clone run, on df7a9ca (documents only after 1d4631b), exited 0 in 1760 s with
+the same figures in every row.
+
 The run before it, on 13b6fd4 (the shared comparison still one bench of three searches in a
 row), took 1846 s and failed: one ss_hot search sample stopped because its ERR node had started
 0.49 mV off zero (doc/design_notes.md, Threshold search). The run on e9e903e, before device
