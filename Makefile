@@ -29,6 +29,7 @@ signoff: $(PYTHON) layout
 	@for config in $(RUNS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
+		rm -f build/ci/$$name.status; \
 		( signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status ) & \
 	done; wait; \
 	status=0; \
