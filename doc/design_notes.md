@@ -41,7 +41,8 @@ Failures met while designing, with their cause and fix.
   tap_error_mv of 24.4 mV, and tap_settle_us reads 15.6 us because the last point of the hold
   is off the trend. Read 1.1 ns earlier, where STROBE has not moved, the same run gives 3.0 mV.
   The kick does not depend on the string's drawing. The neutralising devices were removed
-  from the comparator (see Comparator), and the drawn string now gives 1.38 mV at ff_hot.
+  from the comparator (see Comparator), and the drawn string now gives 1.41 mV at ff_hot
+  (CI at 1d4631b, extracted string).
 - **Trapezoidal ringing on the floating taps.** With 0.2 to 0.5 us steps the taps alternated by
   +-0.4 mV from step to step and settling read as 15 us. The taps bench uses
   `.option method=gear`.

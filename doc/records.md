@@ -33,7 +33,7 @@ all scratch runs except where a command is named. Each figure is the threshold e
 | slow tail edge, 12.75 um (c592673) | schematic, 5a62d88 | -0.75 | -1.75 | -0.75 | +3.25 |
 | slow tail edge, 12.75 um (c592673) | extracted, 3e2d948 | | +8.25 (`signoff sim`) | | +19.25 |
 | slow tail edge, 14.25 um | extracted, 3e2d948 | | -1.75 | | +5.25 |
-| slow tail edge, 14.5 um (in use, e9e903e) | extracted, e9e903e | -2.25 | -3.25 | | |
+| slow tail edge, 14.5 um (e9e903e, before the phase lines were redrawn) | extracted, e9e903e | -2.25 | -3.25 | | |
 | slow tail edge, 14.5 um (in use) | extracted, c50477a (phase lines redrawn); search with bypass and 4 settle cycles, before its ERR nodes were started at zero (1d4631b) | -1.75 (`signoff sim`) | -3.25 (`signoff sim`) | -2.75 (`signoff sim`) | +2.75 (`signoff sim`) |
 
 The neutralising devices were dropped for their cost (0.425 uW at tt in the power bench at
@@ -81,7 +81,8 @@ double-tail's input moved four to five times as far as its taps, in the same dir
 every threshold sat 6 to 7 % in. In the new one the thresholds of these same runs are within
 2.25 mV of ideal at tt and 3.25 mV at ss_cold. The step 1 ns before the output crossing is not
 where the latch decides (it regenerates several ns earlier), so the columns "at the decision"
-differ by more than the thresholds show.
+differ by more than the thresholds show. The table was not made again after c50477a, which
+redrew the string's phase lines and left the comparator as it was.
 
 ## Shared input against the one-eighth share (S1)
 
@@ -133,8 +134,9 @@ schematic; the drawn lines add about 280 fF of wiring each, which accounts for m
 
 At commit c592673 (schematic string, 12.75 um input capacitors, a design since changed):
 tap_error_mv 0.63, worst differential reference error 2.03 mV (comparators 1 and 8), B2
-excursion during the strobe 14.2 mV. Not rerun at ss_cold on the design in use; at the
-crossings below (extracted string, e9e903e) the B2 excursion is 9.7 to 11 mV. The B2 excursion misses
+excursion during the strobe 14.2 mV. At commit c50477a (extracted string, the design in use):
+tap_error_mv 0.89, worst differential reference error 1.16 mV (comparator 3), B2 excursion
+11.5 mV; at the crossings below the B2 excursion is 9.7 to 11 mV. The B2 excursion misses
 the plan's 1 mV by far: the new comparator's kick is larger, and its balance against the input
 (kick table above) depends on the tap's B nodes following it, so the threshold search, not the
 excursion, is the figure that counts.
@@ -143,7 +145,7 @@ excursion, is the figure that counts.
 
 Made at commits 0ab2f55 to f310e16, with the double-tail comparator and the schematic string.
 The comparator and the string have changed since, and the runs were not repeated; they stand
-as the record of how the cause was separated. On the design in use the row gives 1.38 mV
+as the record of how the cause was separated. On the design in use the row gives 1.41 mV
 (CI section). The row's own figure, before and after the phase drivers were matched:
 
     signoff sim signoff/quantizer.toml taps --corner ff_hot
