@@ -105,6 +105,17 @@ CONTACT_PITCH = 0.36
 TAP_HEIGHT = 0.41
 
 
+def spaced(names, pitch):
+    """Offset of each line from the first, in order: pitch apart, PHASE_SPACE beside a phase."""
+    offsets, at, previous = {}, 0.0, None
+    for name in names:
+        if previous is not None:
+            at += PHASE_SPACE if name in PHASES or previous in PHASES else pitch
+        offsets[name] = at
+        previous = name
+    return offsets
+
+
 def nm(value):
     return int(round(value * 200)) * 5
 
@@ -591,8 +602,9 @@ class Layout:
         # global lines and the slices' drops to them
         x_far = max(x for drops in self.global_taps.values() for x, _ in drops) + 0.5
         d_global = {}
-        for net, offset in zip(self.ports, self.offsets(GLOBAL_PITCH)):
-            d_global[net] = d_end + GLOBAL_GAP + offset
+        offsets = spaced(self.ports, GLOBAL_PITCH)
+        for net in self.ports:
+            d_global[net] = d_end + GLOBAL_GAP + offsets[net]
             x_near = self.connector_x(net)
             canvas.hline(MET3, x_near - 0.25, x_far, d_global[net], 0.4)
             canvas.via3(x_near, d_global[net])
@@ -690,26 +702,10 @@ class Layout:
         self.posts(canvas, right - 0.4, plate, end)
         return end
 
-    def offsets(self, pitch):
-        """Distance of each global line (in self.ports order) from the first, phases apart."""
-        result, at = [], 0.0
-        for i, net in enumerate(self.ports):
-            if i > 0:
-                at += PHASE_SPACE if net in PHASES or self.ports[i - 1] in PHASES else pitch
-            result.append(at)
-        return result
-
     def connector_x(self, net):
         order = ["VSS"] + [port for port in self.ports if port != "VSS"]
         left = self.ring()[0]
-        at, previous = 0.0, None
-        for name in order:
-            if previous is not None:
-                at += PHASE_SPACE if name in PHASES or previous in PHASES else CONNECTOR_PITCH
-            if name == net:
-                return left - 1.0 - at
-            previous = name
-        raise KeyError(net)
+        return left - 1.0 - spaced(order, CONNECTOR_PITCH)[net]
 
     def build(self):
         self.array()
