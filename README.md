@@ -87,9 +87,10 @@ Python, which has klayout.db):
   signoff/.
 
 CI runs `.ci/run`, which calls `make check`, prints signoff/pending and its own wall time.
-On a clean clone with an empty HOME, .ci/run took 1672 s and, on a second run, 1760 s (28 and
-29 minutes) on 8 cores, inside the 30 minutes aimed at but with little to spare: the four ramps (23 minutes each at most) and the 60 search samples take
-173 of the quantizer's 200 core-minutes (doc/records.md).
+On a clean clone with an empty HOME, .ci/run took 1672, 1760 and 1813 s in three runs on 8
+cores, so the 30 minutes aimed at are met in two and missed by 13 s in the third. The four
+ramps (23 minutes each at most) and the 60 search samples take 173 of the quantizer's 200
+core-minutes in the first run (doc/records.md).
 
 The project needs `signoff`, the sign-off command installed on the design machines, as well as
 ngspice, Magic, netgen, KLayout and the SKY130 PDK under $PDK_ROOT. signoff judges every row of

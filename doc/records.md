@@ -287,12 +287,16 @@ runs of up to 2.1 minutes), startup 8.8, the PH1 fault 6.9 (start-up at four cor
 the rows), shared5 and shared8 4.6 (two searches each, side by side), phase generator 2.4,
 taps 2.2, power 1.5, comparator 0.9; 200 in all. The csref configuration took 2.5 minutes
 beside it. The ramps and the searches end together at about 23 minutes; the shared-input
-benches, queued after the 60 searches, and then the fault take the last 4.5 minutes. CI is
-inside the 30 minutes aimed at, but not under 25: the ramp alone takes 23 minutes, and the
-fault runs only after every row.
+benches, queued after the 60 searches, and then the fault take the last 4.5 minutes. The ramp
+alone takes 23 minutes, and the fault runs only after every row.
 
-A second clean-clone run, on df7a9ca (documents only after 1d4631b), exited 0 in 1760 s with
-the same figures in every row.
+Two more clean-clone runs gave the same figures in every row and exited 0: on df7a9ca
+(documents only after 1d4631b) in 1760 s, and on 418cc1a (documents and a Makefile line that
+clears stale status files) in 1813 s, 13 s over the 30 minutes aimed at; every bench of that
+run took about 7 % longer than in the first. CI on this machine takes 28 to 30 minutes, so the
+aim is met only in some runs. At 47e8c1b the drawing script's line spacing became one helper;
+the GDS it writes is identical (KLayout's LayoutDiff), and `signoff run signoff/csref.toml`
+ended SIGNOFF PASS with the layout fault caught.
 
 The run before it, on 13b6fd4 (the shared comparison still one bench of three searches in a
 row), took 1846 s and failed: one ss_hot search sample stopped because its ERR node had started
