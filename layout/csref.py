@@ -1,5 +1,4 @@
 import argparse
-import math
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
@@ -98,7 +97,6 @@ TRIM = {
 }
 
 # DEVICE STACK (um)
-FINGER_MAX = 3.0         # wider devices are split into parallel fingers
 SD_LENGTH = 0.36         # diffusion beyond the gate on each side
 ROW_GAP = 0.4
 CONTACT_PITCH = 0.36
@@ -286,7 +284,7 @@ def map_markdown(placed, taps, columns, rows):
 # DEVICES
 
 def finger(canvas, fet, right, d, width):
-    """One finger with its gate across x; returns the rows of source, drain and gate."""
+    """One device with its gate across x; returns the rows of source, drain and gate."""
     length = fet.length
     height = length + 2 * SD_LENGTH
     left = right - width
@@ -316,12 +314,12 @@ def finger(canvas, fet, right, d, width):
     return rows[0], rows[1], gate, pad, height
 
 
-def body_tap(canvas, right, d, implant):
-    left = right - FINGER_MAX
+def body_tap(canvas, right, d, implant, width):
+    left = right - width
     canvas.box(TAP, left, d, right, d + TAP_HEIGHT)
     canvas.box(implant, left - 0.125, d - 0.125, right + 0.125, d + TAP_HEIGHT + 0.125)
     row = d + TAP_HEIGHT / 2
-    count = int((FINGER_MAX - 0.3) / CONTACT_PITCH) + 1
+    count = int((width - 0.3) / CONTACT_PITCH) + 1
     first = (left + right) / 2 - (count - 1) * CONTACT_PITCH / 2
     for index in range(count):
         canvas.square(LICON, first + index * CONTACT_PITCH, row, 0.17)
@@ -345,6 +343,9 @@ class Layout:
         self.plate_h = self.cap_l + 2 * PLATE_MARGIN
         self.pitch_x = self.plate_w + CHANNEL
         self.pitch_y = self.plate_h + PLATE_GAP
+        # Every device is drawn as one finger, so that the extraction has the schematic's
+        # devices, and every slice is as wide as the widest of them.
+        self.slice_width = max(fet.width for tap in taps for fet in tap.fets)
         self.verticals = defaultdict(list)     # net -> [(layer, x, y low, y high)]
         ports = [port for port in gen_csref.PORTS if port not in {t.node for t in taps}]
         # Global lines from the slices outward: the static lines, the phases, and VSS last,
@@ -465,7 +466,7 @@ class Layout:
         order = [tap.node, "VSS", tap.c1, tap.c2] + shared
         lines = {net: start + LINE_PITCH * i for i, net in enumerate(order)}
         right = start - 0.6
-        gate_start = right - FINGER_MAX - 0.6 - 0.6
+        gate_start = right - self.slice_width - 0.6 - 0.6
         # A VSS line between the fingers and the gate lines. Without it the nearest gate line
         # couples about 0.25 fF more to the tap than the next, and PH1 and PH1B would kick
         # the tap unequally as they cross.
@@ -480,7 +481,7 @@ class Layout:
         shield_rows = []
 
         def body(d, implant, net):
-            row, strip_left = body_tap(canvas, right, d, implant)
+            row, strip_left = body_tap(canvas, right, d, implant, self.slice_width)
             canvas.hline(MET1, strip_left, lines[net] + 0.16, row, 0.29)
             canvas.via1(lines[net], row)
             reach[net].append(row)
@@ -492,7 +493,7 @@ class Layout:
 
         # Each stack has a body tap at either end, to keep every diffusion within the
         # latch-up distance of one.
-        left = right - FINGER_MAX
+        left = right - self.slice_width
         d = d_start
         for polarity in ("nfet", "pfet"):
             implant, net = (PSDM, "VSS") if polarity == "nfet" else (NSDM, "VDD")
@@ -503,18 +504,15 @@ class Layout:
             fets = [fet for fet in tap.fets if polarity in fet.model]
             first = d
             for fet in fets:
-                count = math.ceil(fet.width / FINGER_MAX - 1e-9)
-                width = nm(fet.width / count) / 1000
-                for _ in range(count):
-                    source, drain, gate, pad, height = finger(canvas, fet, right, d, width)
-                    for net_name, depth in ((fet.source, source), (fet.drain, drain)):
-                        canvas.hline(MET1, right - width + 0.01, lines[net_name] + 0.16, depth, 0.29)
-                        canvas.via1(lines[net_name], depth)
-                        reach[net_name].append(depth)
-                    canvas.hline(MET1, lines[fet.gate] - 0.16, pad + 0.145, gate, 0.29)
-                    canvas.via1(lines[fet.gate], gate)
-                    reach[fet.gate].append(gate)
-                    d += height + ROW_GAP
+                source, drain, gate, pad, height = finger(canvas, fet, right, d, fet.width)
+                for net_name, depth in ((fet.source, source), (fet.drain, drain)):
+                    canvas.hline(MET1, right - fet.width + 0.01, lines[net_name] + 0.16, depth, 0.29)
+                    canvas.via1(lines[net_name], depth)
+                    reach[net_name].append(depth)
+                canvas.hline(MET1, lines[fet.gate] - 0.16, pad + 0.145, gate, 0.29)
+                canvas.via1(lines[fet.gate], gate)
+                reach[fet.gate].append(gate)
+                d += height + ROW_GAP
             last = d - ROW_GAP
             channel_implant = NSDM if polarity == "nfet" else PSDM
             canvas.box(channel_implant, left - 0.125, first - 0.125, right + 0.125, last + 0.125)

@@ -64,8 +64,7 @@ def tap_lines(tap, suffix, units, reference):
 
     lines += switch(f"RS1_{suffix}", b1, tap, "PH1", "PH1B", NFET_LVT, PFET_LVT, units)
     lines += switch(f"RS2_{suffix}", b2, tap, "PH1", "PH1B", NFET_LVT, PFET_LVT, rest)
-    lines += dummy(f"RA1_{suffix}", tap, "PH1", "PH1B", NFET_LVT, PFET_LVT, units)
-    lines += dummy(f"RA2_{suffix}", tap, "PH1", "PH1B", NFET_LVT, PFET_LVT, rest)
+    lines += dummy(f"RA_{suffix}", tap, "PH1", "PH1B", NFET_LVT, PFET_LVT, UNITS)
     lines += dummy(f"RB1_{suffix}", b1, "PH1", "PH1B", NFET_LVT, PFET_LVT, units)
     lines += dummy(f"RB2_{suffix}", b2, "PH1", "PH1B", NFET_LVT, PFET_LVT, rest)
 
@@ -89,6 +88,7 @@ def netlist():
     lines.append("* channel charge from the floating tap when it closes but gives half of it to B")
     lines.append("* when it opens, where PH2 drains it away, so the B-side dummies hand that half")
     lines.append("* back as PH1 begins. Without them the fixed point moves by up to 8 mV.")
+    lines.append("* Both reset switches meet on the tap, which has one dummy of half their joint width.")
     lines.append("* Bottom-plate and wiring capacitance come from the extracted layout (layout/csref.py).")
     for tap in taps():
         lines.append("")

@@ -14,8 +14,9 @@ doc/csref_layout.png is made from the GDS by `make layout-image`.
   ring of dummy units, at a pitch of 10.18 x 6.48 um. The dummies have both plates on VSS
   through a met3 ring around the array.
 - The switches of the RP taps are placed above the array and those of the RN taps below it,
-  one slice per tap. A slice is a column of NMOS fingers and, in its own n-well, PMOS fingers,
-  each with a body tap at either end. Devices wider than 3 um are split into parallel fingers.
+  one slice per tap. A slice is a column of NMOS devices and, in its own n-well, PMOS devices,
+  each with a body tap at either end. Every device is drawn as one finger, so the extraction
+  has the schematic's 288 devices, and the slice is as wide as the widest of them (5.88 um).
 - The phase, reference and supply lines run along the outer edge of each bank on met3 and
   are joined on the left by met4. Every port is labelled on met3 in the top cell.
 
@@ -51,7 +52,7 @@ along y leaves half a row pitch.
   after their own B lines, the track of the eighth tap crossed 56 foreign B lines, about
   0.07 fF each, and RN8 read 3.17 mV against Eq. 13 at ff_hot. Only the slice risers (met2)
   now cross the B lines, at about a fifth of that coupling each.
-- In each slice a VSS line runs between the tap's line and B1, and another between the fingers
+- In each slice a VSS line runs between the tap's line and B1, and another between the devices
   and the gate lines. Without the second one the gate line nearest the fingers (PH1) had
   0.25 fF more to the tap than PH1B, which at 1.98 V leaves an estimated 1 mV on a tap of
   about 540 fF when the reset ends. With it PH1 and PH1B are within 0.03 fF of each other on
@@ -100,7 +101,13 @@ part of a row is then larger than the trim. The trim was calibrated before the p
 redrawn (c50477a) and has not been calibrated again since; on the string of c50477a at ff_hot
 (`signoff sim signoff/quantizer.toml taps --corner ff_hot`, extracted string) the references
 of comparators 1 to 8 read +0.95, +0.48, +1.15, -0.53, -0.05, +0.08, -0.47 and -1.39 mV, with
-a tap error of 1.41 mV. The bands add about 19 um to each bank (200.2 x 425.9 um in all).
+a tap error of 1.41 mV. The bands add about 19 um to each bank.
+
+Drawing every device as one finger and merging the two tap-side dummies made the slices
+2.88 um wider and about 8 um shorter (200.2 x 409.5 um in all). The B nets moved by up to
+0.8 fF a unit to the outside and 0.13 fF a unit to their own tap, and the trim was left as it
+was. At ff_hot the references of comparators 1 to 8 read +1.10, +0.93, +0.64, -0.49,
+-0.10, +0.65, -0.84 and -1.53 mV, with a tap error of 1.68 mV (RP5).
 
 ## Checks
 
