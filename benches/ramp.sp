@@ -1,9 +1,9 @@
 Ramp: +-0.6 V differential over 240 cycles on the whole quantizer
-* Ten cycles from power-up settle the string, then strobe i (i = 0..239) samples
+* Three cycles from power-up settle the string, then strobe i (i = 0..239) samples
 * -597.5 mV + 5 mV * i, 2.5 mV off every ideal threshold.
 .include $ROOT/circuits/quantizer.spice
 .param period = 31.25u
-.param tfirst = {period/2 + 10*period}
+.param tfirst = {period/2 + 3*period}
 .param tlast = {tfirst + 239*period}
 
 * SUPPLY AND REFERENCES (power-up from 0 V in 1 us)

@@ -39,7 +39,7 @@ CT8 T8 0 10f
 * Device bypass took a third off this bench at tt for the same count of cycles
 * (doc/records.md); the taps and power benches keep it off.
 .option bypass=1
-.tran 0.1u {20*period + period/2} 0 0.5u
+.tran 0.1u {17*period + period/2} 0 0.5u
 .control
 set filetype=binary
 save v(clk) v(vdd) v(vrefp) v(vrefn) v(vcm) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8)

@@ -10,7 +10,7 @@ from measure import rawfile
 
 THETA_MV = (-525.0, -375.0, -225.0, -75.0, 75.0, 225.0, 375.0, 525.0)
 LEVELS = len(THETA_MV) + 1
-SETTLE_CYCLES = 10  # power-up cycles ahead of the ramp, not judged
+SETTLE_CYCLES = 3  # power-up cycles ahead of the ramp, not judged
 MIN_CYCLES = 240
 RAMP_REACH_MV = 550.0
 

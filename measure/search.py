@@ -14,11 +14,11 @@ from measure import rawfile
 from measure.ramp import THETA_MV, at, crossings, require
 
 PERIOD = 31.25e-6
-SETTLE_CYCLES = 4  # the string settles within 3 cycles of power-up at every corner (startup)
+SETTLE_CYCLES = 4  # three moved four thresholds by 0.5 mV at tt; five gave the same as four
 STEPS_MV = (32.0, 16.0, 8.0, 4.0, 2.0, 1.0, 0.5)
 SPAN_MV = 64.0
 CHECK_MV = 10.0
-CHECK_PATTERN = (1, 1, 0, 0)  # probe above, above, below, below the found threshold
+CHECK_PATTERN = (1, 1, 0)  # a stuck or an alternating comparator misses one of these
 LIMIT_MV = 45.0
 
 WINDOW_DELAY = 0.5e-6  # after CLK falls, once T is read
@@ -357,7 +357,7 @@ def evaluate_shared(vectors, k):
 
 # RUN
 
-def run(directory, shared=None):
+def start(directory, shared=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     for name in (DECK, RAW, LOG):
@@ -369,12 +369,20 @@ def run(directory, shared=None):
     (directory / DECK).write_text(text)
 
     with open(directory / LOG, "w") as log:
-        status = subprocess.run(["ngspice", "-b", DECK], cwd=directory, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
+        return subprocess.Popen(["ngspice", "-b", DECK], cwd=directory, stdout=log,
+                                stderr=subprocess.STDOUT)
+
+
+def finish(directory, process):
+    status = process.wait()
     if status:
         raise RuntimeError(f"ngspice exited with status {status}, see {directory / LOG}")
     check_log((directory / LOG).read_text(errors="replace"))
     return rawfile.read(directory / RAW)
+
+
+def run(directory, shared=None):
+    return finish(directory, start(directory, shared))
 
 
 def main_shared(directory, k):
@@ -406,18 +414,29 @@ def shared_shift(eighth, shared):
 
 
 def main_compare(directory, compared):
-    """One-eighth-share search, then comparators in compared on the shared input."""
-    folder = directory / "eighth"
-    folder.mkdir(exist_ok=True)
-    thresholds, _, failures = evaluate(run(folder).vectors)
+    """One-eighth-share search and each comparator of compared on the shared input.
+
+    The searches are independent transients and run side by side, one core each.
+    """
+    folders = {None: directory / "eighth"}
+    folders.update({k: directory / f"shared{k}" for k in compared})
+    processes = {}
+    try:
+        for k, folder in folders.items():
+            folder.mkdir(exist_ok=True)
+            processes[k] = start(folder, k)
+        raws = {k: finish(folders[k], process) for k, process in processes.items()}
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
+
+    thresholds, _, failures = evaluate(raws[None].vectors)
     if failures:
         raise RuntimeError("; ".join(failures))
-
     shared = {}
     for k in compared:
-        folder = directory / f"shared{k}"
-        folder.mkdir(exist_ok=True)
-        threshold, _, failure, _ = evaluate_shared(run(folder, k).vectors, k)
+        threshold, _, failure, _ = evaluate_shared(raws[k].vectors, k)
         if failure:
             raise RuntimeError(failure)
         shared[k] = threshold

@@ -12,7 +12,7 @@ from measure.ramp import THETA_MV, at, clock_edges, require
 SETTLED_MV = 3.0
 TAP_LEAD = 100e-9  # taps are read this long before each CLK rise
 EXPECTED_CODE = 5  # input held at +150 mV
-MIN_CYCLES = 17
+MIN_CYCLES = 17  # one past the limit, so a string that never settles reads 18
 
 
 def tap_names():

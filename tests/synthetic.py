@@ -118,7 +118,7 @@ def startup_vectors(cycles=20, ratio=0.1, dead=False, code=5, code_from=3, tap_o
 
 SETTLE = 4
 STEPS_MV = (32.0, 16.0, 8.0, 4.0, 2.0, 1.0, 0.5)
-CHECK_MV = (10.0, 10.0, -10.0, -10.0)
+CHECK_MV = (10.0, 10.0, -10.0)
 STROBE_WIDTH = 300e-9
 
 
@@ -205,3 +205,16 @@ def search_vectors(offsets_mv, unreset=None, silent=None, err_slip=None, stop=No
         keep = time <= stop
         vectors = {name: wave[keep] for name, wave in vectors.items()}
     return vectors
+
+
+class FinishedProcess:
+    """Stands in for a subprocess.Popen whose command has already ended with status."""
+
+    def __init__(self, status):
+        self.status = status
+
+    def wait(self):
+        return self.status
+
+    def poll(self):
+        return self.status

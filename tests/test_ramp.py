@@ -83,7 +83,7 @@ def test_short_ramp_raises():
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    vectors, inputs = ramp_vectors(THETA_MV + SHIFTS_MV, cycles=250, settle=10)
+    vectors, inputs = ramp_vectors(THETA_MV + SHIFTS_MV, cycles=243, settle=3)
     write_raw(tmp_path / "ramp.raw", vectors)
     ramp.main(["--raw", str(tmp_path / "ramp.raw"), "--codes"])
     lines = capsys.readouterr().out.splitlines()
@@ -97,7 +97,7 @@ def test_main_prints_figures(tmp_path, capsys):
 
 
 def test_power_up_cycles_are_not_judged_but_would_fail(tmp_path, capsys):
-    vectors, _ = ramp_vectors(THETA_MV, cycles=250, settle=10)
+    vectors, _ = ramp_vectors(THETA_MV, cycles=243, settle=3)
     write_raw(tmp_path / "ramp.raw", vectors)
     ramp.main(["--raw", str(tmp_path / "ramp.raw")])
     assert "code_faults = 0" in capsys.readouterr().out
@@ -106,7 +106,7 @@ def test_power_up_cycles_are_not_judged_but_would_fail(tmp_path, capsys):
 
 
 def test_missing_vector_raises(tmp_path):
-    vectors, _ = ramp_vectors(THETA_MV, cycles=250, settle=10)
+    vectors, _ = ramp_vectors(THETA_MV, cycles=243, settle=3)
     del vectors["v(t3)"]
     write_raw(tmp_path / "ramp.raw", vectors)
     with pytest.raises(ValueError, match="v\\(t3\\)"):
@@ -114,7 +114,7 @@ def test_missing_vector_raises(tmp_path):
 
 
 def test_nan_raises(tmp_path):
-    vectors, _ = ramp_vectors(THETA_MV, cycles=250, settle=10)
+    vectors, _ = ramp_vectors(THETA_MV, cycles=243, settle=3)
     vectors["v(vinp)"][500] = np.nan
     write_raw(tmp_path / "ramp.raw", vectors)
     with pytest.raises(ValueError):

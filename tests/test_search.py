@@ -1,11 +1,10 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure import search
-from synthetic import THETA_MV, search_points, search_vectors, write_raw
+from synthetic import THETA_MV, FinishedProcess, search_points, search_vectors, write_raw
 
 CASES = Path(__file__).parent / "cases"
 OFFSETS_MV = [3.3, -12.1, 40.2, -0.2, 0.1, 63.9, -44.6, 17.77]
@@ -13,10 +12,10 @@ OFFSETS_MV = [3.3, -12.1, 40.2, -0.2, 0.1, 63.9, -44.6, 17.77]
 
 def test_schedule_matches_the_synthetic_bench():
     assert search.decision_cycles() == list(range(5, 13))
-    assert search.check_cycles() == list(range(13, 17))
+    assert search.check_cycles() == list(range(13, 16))
     assert search.STEPS_MV == (32.0, 16.0, 8.0, 4.0, 2.0, 1.0, 0.5)
     assert [1e3 * level for level in search.probe_levels()] == pytest.approx(
-        [10.0, 10.0, -10.0, -10.0])
+        [10.0, 10.0, -10.0])
     windows = search.schedule()[1:]
     for index, step in enumerate(search.STEPS_MV + (0.25,)):
         start, rise, top, end = windows[4 * index: 4 * index + 4]
@@ -77,7 +76,7 @@ def test_silent_comparator_is_a_stale_decision():
 def test_alternating_comparator_fails_the_check_strobes():
     _, _, failures = search.evaluate(search_vectors(OFFSETS_MV, alternating=4))
     assert len(failures) == 1
-    assert failures[0].startswith("comparator 4: decisions 1 0 1 0 at +10 +10 -10 -10 mV")
+    assert failures[0].startswith("comparator 4: decisions 1 0 1 at +10 +10 -10 mV")
 
 
 def test_main_fails_on_an_alternating_comparator(tmp_path, monkeypatch, capsys):
@@ -121,12 +120,12 @@ def test_deck_fills_every_placeholder():
 
 
 def fake_run(tmp_path, monkeypatch, log_text, vectors, status=0):
-    def run(command, cwd, stdout, stderr):
+    def popen(command, cwd, stdout, stderr):
         stdout.write(log_text)
         write_raw(Path(cwd) / search.RAW, vectors)
-        return subprocess.CompletedProcess(command, status)
+        return FinishedProcess(status)
 
-    monkeypatch.setattr(search.subprocess, "run", run)
+    monkeypatch.setattr(search.subprocess, "Popen", popen)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
@@ -174,10 +173,10 @@ def test_main_fails_on_a_nonzero_status(tmp_path, monkeypatch):
 def test_main_never_reads_an_old_raw_file(tmp_path, monkeypatch):
     write_raw(tmp_path / search.RAW, search_vectors(OFFSETS_MV))
 
-    def run(command, cwd, stdout, stderr):
-        return subprocess.CompletedProcess(command, 0)
+    def popen(command, cwd, stdout, stderr):
+        return FinishedProcess(0)
 
-    monkeypatch.setattr(search.subprocess, "run", run)
+    monkeypatch.setattr(search.subprocess, "Popen", popen)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")

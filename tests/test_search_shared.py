@@ -1,12 +1,11 @@
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure import search
-from synthetic import THETA_MV, search_vectors, write_raw
+from synthetic import THETA_MV, FinishedProcess, search_vectors, write_raw
 
 OFFSETS_MV = [3.3, -12.1, 40.2, -0.2, 7.6, 63.9, -44.6, -17.77]
 
@@ -97,7 +96,7 @@ def test_shared_search_checks_only_comparator_k_against_its_nodes():
 
 def test_alternating_comparator_k_fails_its_check_strobes():
     _, _, failure, _ = search.evaluate_shared(search_vectors(OFFSETS_MV, alternating=5), 5)
-    assert failure.startswith("comparator 5: decisions 1 0 1 0 at +10 +10 -10 -10 mV")
+    assert failure.startswith("comparator 5: decisions 1 0 1 at +10 +10 -10 mV")
 
 
 def test_shared_search_stopping_at_step_4_fails():
@@ -111,12 +110,12 @@ def test_shared_search_stopping_at_step_4_fails():
 def fake_run(tmp_path, monkeypatch, vectors, status=0):
     decks = []
 
-    def run(command, cwd, stdout, stderr):
+    def popen(command, cwd, stdout, stderr):
         decks.append((Path(cwd) / search.DECK).read_text())
         write_raw(Path(cwd) / search.RAW, vectors)
-        return subprocess.CompletedProcess(command, status)
+        return FinishedProcess(status)
 
-    monkeypatch.setattr(search.subprocess, "run", run)
+    monkeypatch.setattr(search.subprocess, "Popen", popen)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
