@@ -23,20 +23,26 @@ meas tran supply find v(vdd) at=30u
 let half = supply/2
 meas tran tstrobe_fall when v(strobe)=half fall=1 from=32u
 meas tran tph2_fall when v(ph2)=half fall=1 from=32u
-meas tran tph1_rise when v(ph1)=half rise=1 from=32u
 meas tran tclk_fall when v(clk)=half fall=1 from=32u
-meas tran tph1_fall when v(ph1)=half fall=1 from=33u
-meas tran tph2_rise when v(ph2)=half rise=1 from=33u
+* A PH1 that never rises has no edges to measure; its width is then 0 us.
+meas tran ph1_peak max v(ph1) from=32.25u to=63.5u
+if ph1_peak > half
+  meas tran tph1_rise when v(ph1)=half rise=1 from=32u
+  meas tran tph1_fall when v(ph1)=half fall=1 from=33u
+  meas tran tph2_rise when v(ph2)=half rise=1 from=33u
+  let t_nov_fall_ns = (tph1_rise - tph2_fall)*1e9
+  let t_nov_rise_ns = (tph2_rise - tph1_fall)*1e9
+  let ph1_width_us = (tph1_fall - tph1_rise)*1e6
+  print t_nov_fall_ns
+  print t_nov_rise_ns
+else
+  let ph1_width_us = 0
+end
 let strobe_margin_ns = (tph2_fall - tstrobe_fall)*1e9
-let t_nov_fall_ns = (tph1_rise - tph2_fall)*1e9
-let t_nov_rise_ns = (tph2_rise - tph1_fall)*1e9
-let ph1_width_us = (tph1_fall - tph1_rise)*1e6
 meas tran ivdd avg i(vdd) from=33.25u to=64.5u
 * supply power including the stand-in phase-line loads
 let phasegen_nw = -ivdd*supply*1e9
 print strobe_margin_ns
-print t_nov_fall_ns
-print t_nov_rise_ns
 print ph1_width_us
 print phasegen_nw
 .endc

@@ -222,3 +222,64 @@ of them:
      - Low.
      - Noted; the figures above keep the measured thresholds (+-489.25 mV at tt).
      - None needed.
+
+Review of a leaner SR latch
+---------------------------
+
+The latches hold a quarter of the quantizer's transistors, and every whole-quantizer bench
+costs in proportion to the transistor count. A 22-transistor latch was planned in place of the
+32-transistor one: the inverted comparator outputs set a NAND latch directly, and DEC is the
+exclusive OR of S and R (an AOI22 of the inputs and their inverses, then an inverter). Its plan
+was reviewed before it was built, by a reviewer who read only the specification and that plan
+and simulated the latch alone, driven by ideal sources. The latch was not changed; what the
+reviewer found:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - S = R a little below the input inverters' trip point (0.745 to 0.803 V at ss, 1.62 V,
+       0 C; 0.706 to 0.791 V at ff, 1.62 V, 0 C) leaves SB and RB near VDD, so the AOI22 is
+       not an exclusive OR and DEC goes to the rail. With a common-mode plateau there, every
+       DEC rises before any comparator splits, STROBE ends and every latch keeps its last
+       value. The plateau of about 0.7 V has 6 to 64 mV of margin to this window.
+     - High.
+     - Not built. The latch in use sets and resets only through SETB = NAND(SH, RB) and
+       RSTB = NAND(RH, SB), which stay inactive while S and R are equal, and its DEC needs
+       the latch to agree with the request.
+     - The reviewer's DC sweep of the new latch (not kept). The ramp at every corner runs the
+       latch in use.
+   * - L2
+     - DEC rises at a smaller split of S and R than the NAND latch needs to flip (0.06 against
+       0.19 V at ff, 1.62 V, 0 C). With a slow symmetric split (a time constant of 3 ns or
+       more at ff) STROBE can end before the latch flips, and T[k] keeps its old value.
+     - Medium to high.
+     - Not built, as L1. The reviewer's proposed fix, DEC as OAI22(SB, QB; RB, Q), still
+       raises DEC for a gate delay when a common-mode rise above the trip point pulls SB low
+       before RB has set QB high, in every latch at once.
+     - As L1.
+   * - L3
+     - The AOI22 and the DEC inverter sit mid-rail during the common-mode rise, so a latch
+       draws about twice the crowbar current of its input inverters (6.8 uA at 0.7 V, tt).
+     - Low to medium.
+     - Not built.
+     - ``power`` at tt runs the latch in use.
+   * - L4
+     - S and R would each drive two gates, so the comparator's output edge and common-mode
+       plateau would differ from the figures the plan relied on.
+     - Low.
+     - Not built.
+     - ``comparator`` (decision_time) runs the latch in use as its load.
+   * - L5
+     - When DONE never comes, STROBE ends on the CLK edge that also reads T[k]; the new latch
+       would enter Q = QB = 1 while S and R are both above its trip point and release it by a
+       race.
+     - Low.
+     - Not built. The latch in use holds its state while S and R are equal.
+     - Not run.
