@@ -43,7 +43,9 @@ CT8 T8 0 10f
 * Device bypass (a device is not evaluated again while its terminal voltages stay within the
 * solver's tolerances) took 31 % off this bench at tt and left every code and transition as
 * they were (doc/records.md). The taps and power benches keep it off: it moved held taps.
-.option bypass=1
+* With bypass, trapezoidal ringing on an idle latch's nodes, left undamped, once grew as the
+* step shrank and flipped the latch; xmu=0.45 damps it (doc/design_notes.md).
+.option bypass=1 xmu=0.45
 .tran 0.1u {tlast + period/2 + 1u} 0 0.5u
 .control
 set filetype=binary

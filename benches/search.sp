@@ -148,8 +148,9 @@ Rerr8 ERR8 0 1e12
 
 * Device bypass took a fifth to a quarter off this bench. Every threshold stayed within 0.5 mV
 * of the search without it at tt and ss_cold, and of a search at trtol=0.5 at ss_hot
-* (doc/records.md). The taps and power benches keep it off.
-.option bypass=1
+* (doc/records.md). The taps and power benches keep it off. xmu=0.45 damps the trapezoidal
+* ringing that once flipped an idle latch with bypass on (doc/design_notes.md).
+.option bypass=1 xmu=0.45
 
 * Each ERR node hangs on 1 F and 1 TOhm alone, so the operating point leaves it wherever the
 * solver's current tolerance allows (0.49 mV once, at ss_hot sample 4). It starts at zero.

@@ -37,8 +37,9 @@ CT7 T7 0 10f
 CT8 T8 0 10f
 
 * Device bypass took a third off this bench at tt for the same count of cycles
-* (doc/records.md); the taps and power benches keep it off.
-.option bypass=1
+* (doc/records.md); the taps and power benches keep it off. xmu=0.45 damps the trapezoidal
+* ringing that once flipped an idle latch with bypass on (doc/design_notes.md).
+.option bypass=1 xmu=0.45
 .tran 0.1u {17*period + period/2} 0 0.5u
 .control
 set filetype=binary

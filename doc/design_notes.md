@@ -90,6 +90,15 @@ Failures met while designing, with their cause and fix.
   L = 0.35 um carry most of it) and the comparators' precharge, which need a circuit change.
   The power row stands on signoff/pending at 0.433 uW.
 
+- **The drawn string split its wide switches into fingers.** The drawing script split every
+  device wider than 3 um into parallel fingers, so the extracted string held 384 transistors
+  against 320 in its schematic, and each finger costs a whole device evaluation at every solver
+  iteration of every quantizer bench. Every device is now drawn as one finger (each switch
+  slice 2.88 um wider, each bank about 8 um shorter), and the two tap-side dummies of a tap,
+  which share their gate and both terminals, are one device of 3.36 um: 288 transistors in the
+  schematic and in the extraction. The TRIM plate areas were not calibrated again for the
+  shorter slices, and the worst tap at ff_hot moved from 1.41 to 1.68 mV (doc/csref_layout.md).
+
 ## Output latch and DONE
 
 - **DONE came before the decisions.** The first latch raised DEC = S.Q + R.QB. When STROBE
@@ -206,6 +215,19 @@ their failures shaped it.
   search benches, and not in the taps and power benches, whose figures it moved
   (doc/records.md, Run cost).
 
+- **Device bypass let trapezoidal ringing flip an idle latch.** In a CI run at 05fa35e the
+  search of ss_hot sample 11 stopped: comparator 4 decided high, its latch held Q = 1, and
+  55 ns after STROBE fell, with both requests inactive, Q fell to 0 within one 3 ns step. The
+  STROBE edge had left the latch's nodes ringing point to point by 0.2 to 0.3 mV, the
+  trapezoidal rule's undamped mode on nodes far stiffer than the step. That is inside the
+  bypass tolerance, so the latch's devices were not evaluated again, and when the step fell
+  from 10.6 to 3.1 ns ahead of the next event the ringing grew and crossed the latch over. The
+  same deck without bypass, or with xmu=0.45 (a little damping in the trapezoidal rule), keeps
+  Q = 1, and the two give the same eight thresholds, with 3 % more time points than bypass
+  alone; xmu=0.40 moved thresholds by 1 to 2 mV. The ramp, start-up and search benches now
+  run bypass with xmu=0.45. With chgtol=1e-16 the solver would have rejected the step, at
+  four times the points.
+
 ## Threshold search
 
 - **A search sample stopped on its own ERR node.** In a CI run at 13b6fd4, ss_hot sample 4
@@ -220,3 +242,14 @@ their failures shaped it.
   applied to every simulation, and its cause was not separated. The same bench now gives
   28.25 mV and does not stop, and none of the 30 ss_cold samples in CI stopped. Whether
   trtol=1 cured it, or a design change made in the same hours, is not known.
+- **Three settle cycles moved four thresholds.** To shorten the search, its settle cycles were
+  cut from four to three, since the start-up bench shows every tap within 0.1 mV of its fixed
+  point by the fourth strobe at tt and ss_cold. At tt with no mismatch four thresholds then
+  moved 0.5 mV inward (-375.25 to -374.75, -225.25 to -224.75, +225.25 to +224.75 and
+  +523.25 to +522.75 mV), while five settle cycles gave the same thresholds as four. Something
+  other than the taps is still settling at the fourth strobe; it was not separated, and the
+  search keeps four settle cycles.
+- **The shared-input benches ran their two searches one after the other.** Each ran the
+  one-eighth-share search and then the shared one, about 3 minutes in all, and the pair was the
+  last thing of the quantizer's rows in CI. The two searches now run side by side, one ngspice
+  process each.

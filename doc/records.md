@@ -256,6 +256,33 @@ tenth of a mV. The power bench keeps it off too.
 A step limit of 2 us in place of 0.5 us in the ramp (with bypass) gave one code fault at tt
 (comparator 1 at -565 mV) and moved transition 8 at ss_hot by 5 mV, so the limit stays.
 
+## Numerical settings of the search
+
+    signoff sim signoff/quantizer.toml search --corner tt    # --samples 0, the option line of benches/search.sp edited in a copy
+
+At commit 05fa35e plus the bench option named (extracted string drawn one finger a device),
+thresholds in mV, comparators 1 to 8. The first line is the reference: the trapezoidal rule
+undamped and every device evaluated at every iteration.
+
+| setting | thresholds at tt | worst distance from the first line |
+|---|---|---|
+| trtol=1, no bypass (reference, 94.6 s) | -524.75 -375.25 -226.25 -76.25 +75.25 +225.75 +374.75 +522.75 | |
+| bypass (setting of the CI run at 05fa35e, 63.7 s) | -524.75 -374.75 -225.75 -76.25 +75.25 +225.75 +374.75 +522.75 | 0.5 |
+| xmu=0.45, no bypass (83.1 s) | -524.75 -374.75 -224.75 -76.25 +75.75 +224.75 +374.75 +523.25 | 1.5 |
+| bypass and xmu=0.45 (in use, 69.7 s) | -524.25 -375.25 -225.25 -75.75 +75.25 +225.25 +374.25 +523.25 | 1.0 |
+
+At ss_cold the setting in use gives -524.25 -372.75 -222.75 -74.25 +73.75 +222.25 +372.75
++522.75 against -524.75 -372.75 -222.75 -74.25 +73.75 +222.75 +372.75 +522.75 for the
+reference (0.5 mV at most). The settings scatter by up to 1.5 mV, three times the search's
+resolution, which is the numerical uncertainty of a threshold here. The run times were taken
+with seven other simulations sharing the machine.
+
+ss_hot sample 11 of the CI run at 05fa35e, rerun from its run folder with signoff's own
+ngspice start-up file: with bypass alone its comparator 4 latch flips after a decision and the
+search stops (doc/design_notes.md); without bypass, and with bypass and xmu=0.45, it gives
+-529.25 -367.75 -224.25 -73.25 +74.25 +220.75 +368.75 +513.75 mV in both, with 6486 and 6455
+time points against 6288.
+
 ## CI run (R9)
 
     env -i PATH=... PDK_ROOT=... PYTHON_EXE=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
