@@ -96,8 +96,8 @@ CI, its command and result are in ``doc/records.md``.
        one-eighth-share search cannot see this.
      - Risks threshold error.
      - Not fixed. The case holds with the new comparator too: after their decisions the other
-       comparators' pairs go into triode and kick the shared input, and theta8 sits 6.0 mV
-       from the one-eighth share at ss_cold on the extracted string (9.5 mV on the schematic
+       comparators' pairs go into triode and kick the shared input, and theta8 sits 5.5 mV
+       (6.0 mV before the string's devices were drawn as one finger) from the one-eighth share at ss_cold on the extracted string (9.5 mV on the schematic
        string, 8.5 mV at tt with the double-tail). Cutting each
        tail off at its decision gave 6.5 mV. The threshold row keeps the one-eighth share,
        as the specification's search defines it.
@@ -144,7 +144,7 @@ test or run that now covers it.
      - The new comparator draws about 270 fC a decision (0.350 uW on the schematic string).
        The drawn string's phase lines then took it to 0.526 uW; drawn apart from their
        complements they give 0.433 uW, and a third attempt with wider spacing gave no less.
-       Not met: listed on signoff/pending after three recorded attempts.
+       Drawing every device as one finger gave 0.426 uW. Not met: listed on signoff/pending after three recorded attempts.
      - ``power`` at tt, shares recorded in ``doc/records.md``.
    * - F3
      - CI took 2897 s on 8 cores, with the ramp runs close to their 60-minute allowance.
@@ -152,7 +152,10 @@ test or run that now covers it.
      - KLU in every simulation, and a comparator with fewer switching nodes. Device bypass in
        the ramp, start-up and search benches, four settle cycles in the search, both
        configurations signed off side by side, and the shared-input comparison split in two
-       benches that run together.
+       benches that run together. Then every device of the drawn string as one finger
+       (288 transistors extracted where 384 were), three check strobes in the search, the two searches
+       of each shared-input bench side by side, three settle cycles ahead of the ramp, start-up
+       over 17 cycles, and the PH1 fault aimed at the phase generator's bench.
      - CI wall time and core-minutes per bench (``doc/records.md``).
    * - F4
      - The power bench wired the top level out by hand, so a change to it was missed.

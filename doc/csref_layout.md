@@ -132,4 +132,5 @@ on either side of a global phase line and its connector (PHASE_SPACE). The extra
 0.433 uW (`signoff sim signoff/quantizer.toml power --corner tt`, extracted string). A trial with
 8 um of space and a 2.4 um gate pitch, extracted but not kept, gave 212 to 259 fF: wider space
 turns coupling to the neighbours into coupling to the substrate, and what is left is the length
-of the lines and the gate feed of each finger. The power row stands on signoff/pending.
+of the lines and the gate feed of each finger. With every device drawn as one finger the
+power bench gives 0.426 uW (CI run at 05fa35e). The power row stands on signoff/pending.

@@ -41,8 +41,8 @@ Failures met while designing, with their cause and fix.
   tap_error_mv of 24.4 mV, and tap_settle_us reads 15.6 us because the last point of the hold
   is off the trend. Read 1.1 ns earlier, where STROBE has not moved, the same run gives 3.0 mV.
   The kick does not depend on the string's drawing. The neutralising devices were removed
-  from the comparator (see Comparator), and the drawn string now gives 1.41 mV at ff_hot
-  (CI at 1d4631b, extracted string).
+  from the comparator (see Comparator), and the drawn string gave 1.41 mV at ff_hot
+  (CI at 1d4631b, extracted string), 1.68 mV since its devices are drawn as one finger.
 - **Trapezoidal ringing on the floating taps.** With 0.2 to 0.5 us steps the taps alternated by
   +-0.4 mV from step to step and settling read as 15 us. The taps bench uses
   `.option method=gear`.
@@ -88,7 +88,8 @@ Failures met while designing, with their cause and fix.
   0.222 uW). A third attempt with wider space gave 212 to 259 fF, so spacing has done what it
   can. Not fixed: what is left is the lines' length, the switches' gate charge (the PMOS at
   L = 0.35 um carry most of it) and the comparators' precharge, which need a circuit change.
-  The power row stands on signoff/pending at 0.433 uW.
+  The power row stands on signoff/pending, at 0.426 uW since every device of the string is
+  drawn as one finger.
 
 - **The drawn string split its wide switches into fingers.** The drawing script split every
   device wider than 3 um into parallel fingers, so the extracted string held 384 transistors

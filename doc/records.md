@@ -14,7 +14,10 @@ were recovered and committed again as d28bf20 to 5ab7772, which hold the design 
 The records made on those commits stand as they were made, and the commit names say which
 design they measured; the earlier designs are no longer in the history. Commit c50477a draws
 the phase lines apart from their complements and changes the extracted string; the records
-that it moves are marked with it.
+that it moves are marked with it. Commit 3614837 draws every device of the string as one
+finger and merges its two tap-side dummies, so the extracted string changes again; the records
+made on it or after are marked with their commits (2d3fb12 adds xmu=0.45 to the ramp, start-up
+and search benches).
 
 ## Comparator: thresholds with no mismatch (F1)
 
@@ -35,12 +38,16 @@ all scratch runs except where a command is named. Each figure is the threshold e
 | slow tail edge, 14.25 um | extracted, 3e2d948 | | -1.75 | | +5.25 |
 | slow tail edge, 14.5 um (e9e903e, before the phase lines were redrawn) | extracted, e9e903e | -2.25 | -3.25 | | |
 | slow tail edge, 14.5 um (in use) | extracted, c50477a (phase lines redrawn); search with bypass and 4 settle cycles, before its ERR nodes were started at zero (1d4631b) | -1.75 (`signoff sim`) | -3.25 (`signoff sim`) | -2.75 (`signoff sim`) | +2.75 (`signoff sim`) |
+| slow tail edge, 14.5 um (in use) | extracted, 2d3fb12 (one finger a device); search with bypass, xmu=0.45 and 4 settle cycles | -1.75 (`signoff sim`) | -2.75 (`signoff sim`) | -2.25 (`signoff sim`) | +3.75 (`signoff sim`) |
 
 The neutralising devices were dropped for their cost (0.425 uW at tt in the power bench at
 81fa5b9) and for moving the drawn taps before the strobe; the slow edge with two starving
 devices for the solver's steps across the regeneration (doc/design_notes.md). The design in
-use has 14.5 um input capacitors, set between the two lines before it. Its ss_hot and ff_hot
-figures with no mismatch were not run; with mismatch, see the CI section below.
+use has 14.5 um input capacitors, set between the two lines before it. At 2d3fb12 its
+thresholds are (mV, comparators 1 to 8): tt -524.25 -375.25 -225.25 -75.75 +75.25 +225.25
++374.25 +523.25; ss_cold -524.25 -372.75 -222.75 -74.25 +73.75 +222.25 +372.75 +522.75; ss_hot
+-523.75 -372.75 -223.75 -74.75 +74.25 +223.75 +372.75 +522.75; ff_hot -528.75 -377.75 -227.25
+-76.25 +75.75 +227.25 +377.25 +526.75. With mismatch, see the CI section below.
 
 ## Comparator: mismatch at the slow corners (schematic string)
 
@@ -82,14 +89,15 @@ every threshold sat 6 to 7 % in. In the new one the thresholds of these same run
 2.25 mV of ideal at tt and 3.25 mV at ss_cold. The step 1 ns before the output crossing is not
 where the latch decides (it regenerates several ns earlier), so the columns "at the decision"
 differ by more than the thresholds show. The table was not made again after c50477a, which
-redrew the string's phase lines and left the comparator as it was.
+redrew the string's phase lines, nor after 3614837, which drew the string's devices as one
+finger each; both left the comparator as it was.
 
 ## Shared input against the one-eighth share (S1)
 
     signoff sim signoff/quantizer.toml shared --corner ss_cold    # since split into shared5 and shared8
 
 At commit 9160170 (schematic string, 12.75 um input capacitors; the CI section has the design
-in use, 6.0 mV at theta8 and 0.5 mV at theta5): theta5 74.25 mV on the one-eighth share and 73.25 mV on
+in use): theta5 74.25 mV on the one-eighth share and 73.25 mV on
 the shared input (-1.0 mV), theta8 521.75 and 531.25 mV (+9.5 mV), so the row (3 mV) is
 missed. A scratch variant that cut each comparator's tail off once an output rose gave +6.5 mV
 at ss_cold. With the double-tail comparator the same comparison at tt gave +1.5 and +8.5 mV.
@@ -97,6 +105,8 @@ at ss_cold. With the double-tail comparator the same comparison at tt gave +1.5 
 At commit 1d4631b (extracted string), `signoff sim signoff/quantizer.toml shared5 --corner tt`
 and `shared8 --corner tt`: theta5 75.75 mV on the one-eighth share and 75.25 mV on the shared
 input (-0.5 mV), theta8 523.25 and 529.25 mV (+6.0 mV), the same shifts as at ss_cold in CI.
+At commit 2d3fb12 (string drawn one finger a device) the same runs give theta5 75.25 and
+74.75 mV (-0.5 mV) and theta8 523.25 and 528.75 mV (+5.5 mV).
 
 ## Comparator decision time at every corner and crossing
 
@@ -115,12 +125,12 @@ the same runs gave the same figures but 0.0217 us at ff_low:
 
     signoff sim signoff/quantizer.toml power --corner tt
 
-| share | schematic string, c592673 (12.75 um input capacitors) | extracted string, e9e903e (CI run) |
-|---|---|---|
-| references (VREFP, VREFN, VCM, counted at 1.8 V) | 0.024 uW | 0.038 uW |
-| VDD: comparators, latches and the string's switch wells | 0.177 uW | 0.178 uW |
-| VDDPG: phase generator, its phase lines and STROBE | 0.149 uW | 0.309 uW |
-| total | 0.350 uW | 0.526 uW |
+| share | schematic string, c592673 (12.75 um input capacitors) | extracted string, e9e903e (CI run) | extracted string, 05fa35e (one finger a device, CI run) |
+|---|---|---|---|
+| references (VREFP, VREFN, VCM, counted at 1.8 V) | 0.024 uW | 0.038 uW | 0.032 uW |
+| VDD: comparators, latches and the string's switch wells | 0.177 uW | 0.178 uW | 0.178 uW |
+| VDDPG: phase generator, its phase lines and STROBE | 0.149 uW | 0.309 uW | 0.216 uW |
+| total | 0.350 uW | 0.526 uW | 0.426 uW |
 
 The bench does not split the comparators from the latches, nor the phase lines from the rest of
 the phase generator. From the string's switch gates (193, 194, 153 and 156 fF on PH1, PH1B,
@@ -134,9 +144,11 @@ schematic; the drawn lines add about 280 fF of wiring each, which accounts for m
 
 At commit c592673 (schematic string, 12.75 um input capacitors, a design since changed):
 tap_error_mv 0.63, worst differential reference error 2.03 mV (comparators 1 and 8), B2
-excursion during the strobe 14.2 mV. At commit c50477a (extracted string, the design in use):
+excursion during the strobe 14.2 mV. At commit c50477a (extracted string as then drawn):
 tap_error_mv 0.89, worst differential reference error 1.16 mV (comparator 3), B2 excursion
-11.5 mV; at the crossings below the B2 excursion is 9.7 to 11 mV. The B2 excursion misses
+11.5 mV. At commit 2d3fb12 (one finger a device, the design in use): tap_error_mv 1.10, worst
+differential reference error 1.08 mV (comparator 8), B2 excursion 11.1 mV; at the crossings
+below the B2 excursion is 9.6 to 10.5 mV. The B2 excursion misses
 the plan's 1 mV by far: the new comparator's kick is larger, and its balance against the input
 (kick table above) depends on the tap's B nodes following it, so the threshold search, not the
 excursion, is the figure that counts.
@@ -145,8 +157,8 @@ excursion, is the figure that counts.
 
 Made at commits 0ab2f55 to f310e16, with the double-tail comparator and the schematic string.
 The comparator and the string have changed since, and the runs were not repeated; they stand
-as the record of how the cause was separated. On the design in use the row gives 1.41 mV
-(CI section). The row's own figure, before and after the phase drivers were matched:
+as the record of how the cause was separated. The row's figure on the design in use is in
+the CI section. The row's own figure, before and after the phase drivers were matched:
 
     signoff sim signoff/quantizer.toml taps --corner ff_hot
 
@@ -177,8 +189,10 @@ matched it gives 8 cycles at ff_hot, and 8 at tt and ss_cold.
 records/crossings.toml adds three corners to the project's configuration, kept outside signoff/
 so that CI does not run them. Each bench was run once a corner: the phase generator at f310e16
 (circuits/phasegen.spice has not changed since, and its bench loads it with fixed stand-ins),
-the comparator again at 1d4631b and the taps at c50477a, whose extracted string has the
-redrawn phase lines (at e9e903e they gave 1.45, 1.12 and 1.03 mV of tap error).
+the comparator again at 1d4631b (circuits/cmp.spice and circuits/srlatch.spice have not
+changed since) and the taps at 2d3fb12, whose extracted string has every device drawn as one
+finger (at c50477a they gave 1.44, 1.13 and 1.06 mV of tap error, at e9e903e 1.45, 1.12 and
+1.03 mV).
 
     signoff sim records/crossings.toml phasegen --corner CORNER
     signoff sim records/crossings.toml taps --corner CORNER
@@ -196,10 +210,10 @@ redrawn phase lines (at e9e903e they gave 1.45, 1.12 and 1.03 mV of tap error).
 | t_nov_rise_ns | 29.60 | 47.83 | 24.37 |
 | ph1_width_us | 15.616 | 15.637 | 15.597 |
 | phasegen_nw | 431.1 | 129.0 | 1001 |
-| tap_error_mv | 1.44 | 1.13 | 1.06 |
-| worst differential reference error, mV | 1.21 (comparator 3) | 1.48 (comparator 3) | 1.02 (comparator 8) |
-| tap_settle_us | 0.073 | 0.066 | 0.075 |
-| b2_excursion_mv | 9.71 | 10.96 | 10.02 |
+| tap_error_mv | 1.73 | 1.39 | 1.27 |
+| worst differential reference error, mV | 1.16 (comparator 8) | 1.43 (comparator 8) | 1.11 (comparator 8) |
+| tap_settle_us | 0.072 | 0.075 | 0.074 |
+| b2_excursion_mv | 9.61 | 10.54 | 10.03 |
 | decision_time_us | 0.0218 | 0.0301 | 0.0128 |
 
 Every block works at the three crossings and every figure is inside its row's limit. Scratch
@@ -211,7 +225,8 @@ double-tail comparator) gave tap_error_mv of 3.63, 2.05 and 1.91, ff_low over th
 A search run (about 18.6 cycles of the whole string, eight comparators and the phase generator)
 took 85 to 110 s on the schematic string with four to six runs sharing the machine, and 163 to
 213 s on the extracted string, about 5 and 10 s a simulated cycle. The extracted string has 180
-MIM units (52 of them dummies), 384 transistor fingers and 1131 capacitors. Gear integration
+MIM units (52 of them dummies), 384 transistor fingers and 1131 capacitors; since 3614837 it
+has 288 transistors (one finger each) and 1296 capacitors. Gear integration
 cost a third more than the trapezoidal rule on the same search, and KLU saved 13 %.
 
 At c50477a, a scratch copy of the ramp's deck at tt cut to 8 cycles (250 us) and run by
