@@ -14,7 +14,7 @@ $(PYTHON): requirements.txt
 
 # RAMP AT TYPICAL, CODES PRINTED
 demo: $(PYTHON) layout
-	@echo "The ramp takes about 25 minutes on one core and prints nothing until it ends."
+	@echo "The ramp takes about 15 minutes on one core and prints nothing until it ends."
 	signoff sim signoff/quantizer.toml ramp --corner tt --samples 0
 	$(PYTHON) -m measure.ramp --codes --raw $(RAMP_DIR)/ramp.raw
 

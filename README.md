@@ -31,23 +31,23 @@ signoff/pending lists every row that is not met, with its reason.
 |---|---|---|---|---|
 | ramp codes, typical | 0 faults | 0 | ramp, tt | met |
 | ramp codes, every corner | 0 faults | 0, 0, 0 | ramp, ss_cold, ss_hot, ff_hot | met |
-| tap settling, drawn string | 3 mV | 1.41 mV | taps (csref.toml), ff_hot | met |
-| tap settling | 3 mV | 1.41 mV | taps, ff_hot | met |
+| tap settling, drawn string | 3 mV | 1.68 mV | taps (csref.toml), ff_hot | met |
+| tap settling | 3 mV | 1.68 mV | taps, ff_hot | met |
 | start-up | 16 cycles | 3, 3, 3, 3 | startup, tt, ss_cold, ss_hot, ff_hot | met |
-| threshold error | 45 mV | 22.25 mV at ss_cold, 22.75 mV at ss_hot (worst of 30 samples each, every sample passes) | search, ss_cold and ss_hot, 30 samples each | met |
+| threshold error | 45 mV | 16.25 mV at ss_cold, 15.25 mV at ss_hot (worst of 30 samples each, every sample passes) | search, ss_cold and ss_hot, 30 samples each | met |
 | decision time, 5 mV | 2 us | 0.0299 us | comparator, ss_cold | met |
-| power | 0.4 uW | 0.433 uW (references 0.032, comparators and latches 0.178, phase generator 0.222 uW); 0.350 uW with the schematic string in `signoff sim` (doc/records.md) | power, tt | pending |
+| power | 0.4 uW | 0.426 uW (references 0.032, comparators and latches 0.178, phase generator 0.216 uW); 0.350 uW with the schematic string in `signoff sim` (doc/records.md) | power, tt | pending |
 | model agreement | 8 mV | not built | model | pending |
 | SQNR | 85 dB | not built | search (model) | pending |
 | encoder rows | | not built | encoder, flow | pending |
 
 Project rows, from the same run: the shared-input search puts theta5 -0.5 mV from the one-eighth
-share at ss_cold (shared5, limit 3 mV, met) and theta8 +6.0 mV (shared8, missed, pending); on the phase generator
+share at ss_cold (shared5, limit 3 mV, met) and theta8 +5.5 mV (shared8, missed, pending); on the phase generator
 (every corner, worst shown) STROBE falls 16.16 ns before PH2 ends (limit 10 ns), the
 non-overlap times are 14.73 and 14.74 ns (limit 10 ns) and PH1 lasts 15.60 us (limit 1 us).
 
-The specification's stretch rows gate nothing: threshold error within 30 mV is met (22.75 mV), and
-power under 0.2 uW is missed (0.433 uW).
+The specification's stretch rows gate nothing: threshold error within 30 mV is met (16.25 mV), and
+power under 0.2 uW is missed (0.426 uW).
 
 ## Blocks
 
@@ -81,16 +81,15 @@ requirements.txt in .venv, and draw the string into build/layout with the design
 Python, which has klayout.db):
 
 - `make demo` runs the ramp on the whole quantizer at the typical corner and prints the codes.
-  It takes about 25 minutes on one core (22 minutes alone on the design machine) and prints
-  nothing until the ramp ends; it says so before it starts.
+  It takes about 15 minutes on one core and prints nothing until the ramp ends; it says so
+  before it starts.
 - `make check` runs the pytest cases and then `signoff run` whole on each configuration in
   signoff/.
 
 CI runs `.ci/run`, which calls `make check`, prints signoff/pending and its own wall time.
-On a clean clone with an empty HOME, .ci/run took 1672, 1760 and 1813 s in three runs on 8
-cores, so the 30 minutes aimed at are met in two and missed by 13 s in the third. The four
-ramps (23 minutes each at most) and the 60 search samples take 173 of the quantizer's 200
-core-minutes in the first run (doc/records.md).
+On a clean clone with an empty HOME, .ci/run took 1059 s on 8 cores. The four ramps (15.5
+minutes each at most) and the 60 search samples take 116 of the quantizer's 132 core-minutes
+(doc/records.md).
 
 The project needs `signoff`, the sign-off command installed on the design machines, as well as
 ngspice, Magic, netgen, KLayout and the SKY130 PDK under $PDK_ROOT. signoff judges every row of
@@ -99,8 +98,8 @@ the specification at every corner; only a last line of `SIGNOFF PASS` is signed 
 
 ## Documents
 
-- doc/design_review.rst: the reviews of the plan, the first cut and the comparator's change,
-  each finding with the test or run that covers it.
+- doc/design_review.rst: the reviews of the plan, the first cut, the comparator's change and a
+  leaner SR latch that was not built, each finding with the test or run that covers it.
 - doc/design_notes.md: design failures met, with cause and fix.
 - doc/records.md: runs made outside CI, with their commands and commits.
 - doc/csref_layout.md and doc/csref_map.md: the drawn string and its unit map.

@@ -260,9 +260,9 @@ to 8):
 |---|---|
 | trtol=1 (before) | -522.75 -372.75 -222.75 -74.75 +74.25 +222.25 +372.25 +521.75 |
 | trtol=0.5, no bypass (reference) | -523.75 -373.25 -222.75 -74.75 +74.25 +222.75 +372.75 +522.25 |
-| trtol=1, bypass, 4 settle cycles (in use) | -523.75 -373.25 -222.75 -74.75 +74.75 +222.75 +372.75 +522.25 |
+| trtol=1, bypass, 4 settle cycles (in use until 2d3fb12) | -523.75 -373.25 -222.75 -74.75 +74.75 +222.75 +372.75 +522.25 |
 
-The setting in use lies within 0.5 mV of the finer-tolerance reference at every threshold, and
+The bypass setting lay within 0.5 mV of the finer-tolerance reference at every threshold, and
 trtol=1 without bypass within 1 mV of it. At tt and ss_cold the three settings agree within
 0.5 mV. The taps bench keeps bypass off: at ff_hot it moved the taps by up to 0.5 mV and the
 change of a tap from cycle to cycle from 0.004 to 0.19 mV, figures that its row reads to a
@@ -298,50 +298,61 @@ search stops (doc/design_notes.md); without bypass, and with bypass and xmu=0.45
 -529.25 -367.75 -224.25 -73.25 +74.25 +220.75 +368.75 +513.75 mV in both, with 6486 and 6455
 time points against 6288.
 
+The ramp with bypass and xmu=0.45 (`signoff sim signoff/quantizer.toml ramp --corner CORNER` at
+2d3fb12, and again in CI) gave 0 code faults at every corner and the same transition brackets
+as the CI run at 05fa35e with bypass alone, except transition 8 at ss_hot: 524.98 mV against
+529.99 mV, one ramp step, its threshold lying close to the ramp point at 527.5 mV.
+
 ## CI run (R9)
 
     env -i PATH=... PDK_ROOT=... PYTHON_EXE=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
 
-Made on commit 1d4631b (the commits after it change only documents and pending reasons). It
-exited 0 in 1672 s (27.9 minutes): `signoff run signoff/csref.toml` ended SIGNOFF PASS and
-`signoff run signoff/quantizer.toml` SIGNOFF OPEN, every failing item on signoff/pending. The
-two configurations ran side by side. The quantizer benches simulated the extracted string.
+Made on commit 4c3510b. It exited 0 in 1059 s (17.7 minutes): `signoff run
+signoff/csref.toml` ended SIGNOFF PASS and `signoff run signoff/quantizer.toml` SIGNOFF OPEN,
+every failing item on signoff/pending. The two configurations ran side by side, and the
+quantizer benches simulated the extracted string, every device of it drawn as one finger.
 
 | figure | value |
 |---|---|
 | ramp code faults, tt, ss_cold, ss_hot, ff_hot | 0, 0, 0, 0 |
-| ramp transitions at tt (mV) | -530.01, -375.01, -225.01, -75.01, +74.99, +224.99, +374.99, +529.99 |
-| ramp transitions at ss_cold and at ss_hot (mV) | -530.01, -375.01, -220.01, -75.01, +74.99, +219.99, +374.99, +529.99 |
+| ramp transitions at tt (mV) | -530.01, -375.01, -225.01, -75.01, +74.99, +224.98, +374.99, +529.99 |
+| ramp transitions at ss_cold (mV) | -530.02, -375.02, -220.02, -75.02, +74.98, +219.98, +374.98, +529.98 |
+| ramp transitions at ss_hot (mV) | -530.02, -375.02, -225.02, -75.02, +74.98, +224.98, +374.98, +524.98 |
 | ramp transitions at ff_hot (mV) | -535.01, -380.01, -225.01, -75.01, +74.99, +224.99, +379.99, +529.99 |
-| tap_error_mv at ff_hot (csref.toml and quantizer.toml) | 1.41 |
+| tap_error_mv at ff_hot (csref.toml and quantizer.toml) | 1.68 |
 | startup_cycles, every corner | 3 |
-| threshold_error_mv, worst of 30 samples | 22.25 at ss_cold (sample 3), 22.75 at ss_hot (sample 3), every sample passes (pass fraction 1 at both) |
+| threshold_error_mv, worst of 30 samples | 16.25 at ss_cold (sample 22), 15.25 at ss_hot (sample 22), every sample passes (pass fraction 1 at both) |
 | decision_time_us at ss_cold | 0.0299 |
-| power_uw at tt | 0.433 (references 0.032, VDD 0.178, phase generator 0.222) |
-| shared_shift_mv at ss_cold | theta8 +6.0 (shared8), theta5 -0.5 (shared5) |
+| power_uw at tt | 0.426 (references 0.032, VDD 0.178, phase generator 0.216) |
+| shared_shift_mv at ss_cold | theta8 +5.5 (shared8), theta5 -0.5 (shared5) |
 | phase generator, worst at ff_hot | strobe margin 16.16 ns, non-overlap 14.73 and 14.74 ns, PH1 15.60 us |
 | layout fault (unit strapped to the wrong tap) | caught by LVS |
-| PH1 fault | caught by the start-up row |
+| PH1 fault | caught by the reset-width row: PH1 high for 0 us at every corner |
 
-Core-minutes per bench of the quantizer configuration, from the run folders' times: ramp 86.8
-(four runs, the longest 23.0 minutes at tt, inside its 60-minute allowance), search 86.5 (60
-runs of up to 2.1 minutes), startup 8.8, the PH1 fault 6.9 (start-up at four corners, after
-the rows), shared5 and shared8 4.6 (two searches each, side by side), phase generator 2.4,
-taps 2.2, power 1.5, comparator 0.9; 200 in all. The csref configuration took 2.5 minutes
-beside it. The ramps and the searches end together at about 23 minutes; the shared-input
-benches, queued after the 60 searches, and then the fault take the last 4.5 minutes. The ramp
-alone takes 23 minutes, and the fault runs only after every row.
+The worst sample fell from 22.75 to 16.25 mV, and sample 3, the worst before, went from 22.25
+and 22.75 to 14.25 mV at both corners, while the string's change moved no threshold without
+mismatch by more than about 1 mV (F1 table). The samples are most likely new draws rather than
+a better design: ngspice draws each device's mismatch in netlist order, and the extracted
+string, expanded ahead of the comparators, now has 288 transistors where it had 384, so every
+seed reaches the comparators at another point of its sequence. No run was made to confirm it.
 
-Two more clean-clone runs gave the same figures in every row and exited 0: on df7a9ca
-(documents only after 1d4631b) in 1760 s, and on 418cc1a (documents and a Makefile line that
-clears stale status files) in 1813 s, 13 s over the 30 minutes aimed at; every bench of that
-run took about 7 % longer than in the first. CI on this machine takes 28 to 30 minutes, so the
-aim is met only in some runs. At 47e8c1b the drawing script's line spacing became one helper;
-the GDS it writes is identical (KLayout's LayoutDiff), and `signoff run signoff/csref.toml`
-ended SIGNOFF PASS with the layout fault caught.
+Core-minutes per bench of the quantizer configuration, from the run folders' times: ramp 58.5
+(four runs, the longest 15.5 minutes, inside its 60-minute allowance), search 57.5 (60 runs of
+up to 1.3 minutes), startup 5.2, phase generator 2.6, shared5 and shared8 4.2 (two searches
+each, side by side), taps 1.7, power 1.5, comparator 0.8; 132 in all, against 200 at 1d4631b.
+The rows took 1002 s and the PH1 fault, which now reruns the phase generator's bench at four
+corners, 39 s. A ramp cycle costs about 3.8 s of one core and a search sample about 58 s.
 
-The run before it, on 13b6fd4 (the shared comparison still one bench of three searches in a
-row), took 1846 s and failed: one ss_hot search sample stopped because its ERR node had started
-0.49 mV off zero (doc/design_notes.md, Threshold search). The run on e9e903e, before device
-bypass, took 3424 s (ramp 156 core-minutes, the longest run 40.7 minutes; search 174; about 380
-in all).
+A run on 05fa35e, with the same design and benches but bypass without xmu, took 1198 s and
+failed: ss_hot sample 11 stopped when its comparator 4 latch flipped with no comparator output
+(doc/design_notes.md, Simulation accuracy). Its benches cost 147 core-minutes.
+
+Earlier runs, before the string's devices were drawn as one finger and the benches were
+shortened: on 1d4631b 1672 s (200 core-minutes, the ramp 86.8 and its longest run 23.0 minutes,
+the search 86.5), on df7a9ca 1760 s and on 418cc1a 1813 s, with the same figures as each other
+(threshold error 22.25 mV at ss_cold and 22.75 mV at ss_hot, both sample 3; taps 1.41 mV; power
+0.433 uW; shared8 +6.0 mV). The shared-input benches of those runs ran their two searches one
+after the other, although this record said side by side, and took the last 4.5 minutes with
+the PH1 fault, which then reran the start-up bench. On 13b6fd4 a run took 1846 s and failed on
+an ERR node that started 0.49 mV off zero; on e9e903e, before device bypass, a run took
+3424 s (about 380 core-minutes).
