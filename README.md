@@ -87,7 +87,7 @@ Python, which has klayout.db):
   signoff/.
 
 CI runs `.ci/run`, which calls `make check`, prints signoff/pending and its own wall time.
-On a clean clone with an empty HOME, .ci/run took 1059 s on 8 cores. The four ramps (15.5
+On a clean clone with an empty HOME, .ci/run took 1059 s and 988 s in two runs on 8 cores. The four ramps (15.5
 minutes each at most) and the 60 search samples take 116 of the quantizer's 132 core-minutes
 (doc/records.md).
 

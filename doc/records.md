@@ -343,6 +343,9 @@ each, side by side), taps 1.7, power 1.5, comparator 0.8; 132 in all, against 20
 The rows took 1002 s and the PH1 fault, which now reruns the phase generator's bench at four
 corners, 39 s. A ramp cycle costs about 3.8 s of one core and a search sample about 58 s.
 
+A second clean-clone run, on 136c507 (documents and the demo's time message after 4c3510b),
+exited 0 in 988 s with the same figures in every row.
+
 A run on 05fa35e, with the same design and benches but bypass without xmu, took 1198 s and
 failed: ss_hot sample 11 stopped when its comparator 4 latch flipped with no comparator output
 (doc/design_notes.md, Simulation accuracy). Its benches cost 147 core-minutes.
