@@ -4,11 +4,11 @@
 .include ${root}/circuits/quantizer.spice
 .param period = 31.25u
 
-* SUPPLY AND REFERENCES (power-up from 0 V in 1 us)
-Vdd VDD 0 pwl(0 0 1u {vdd})
-Vrefp REFPS 0 pwl(0 0 1u {vrefp})
-Vrefn REFNS 0 pwl(0 0 1u {vrefn})
-Vcm CMS 0 pwl(0 0 1u {vcm})
+* SUPPLY AND REFERENCES (up from the start, as in the threshold search)
+Vdd VDD 0 {vdd}
+Vrefp REFPS 0 {vrefp}
+Vrefn REFNS 0 {vrefn}
+Vcm CMS 0 {vcm}
 Rrefp REFPS VREFP 1k
 Rrefn REFNS VREFN 1k
 Rcm CMS VCM 1k
@@ -41,6 +41,9 @@ CT8 T8 0 10f
 
 * The ramp bench's numerical settings, for the same reasons (benches/ramp.sp).
 .option bypass=1 xmu=0.45
+
+* Taps at their ideal values and latches reset, so that two cycles settle the string
+${start}
 .control
 set num_threads=1
 set filetype=binary

@@ -3,15 +3,15 @@
 .include ${netlist}
 .param ${thetas}
 
-* SUPPLY AND REFERENCES (power-up from 0 V in 1 us, so the latches need no operating point)
-Vdd VDD 0 pwl(0 0 1u {vdd})
-Vrefp REFP_SRC 0 pwl(0 0 1u {vrefp})
+* SUPPLY AND REFERENCES (up from the start; power-up is the start-up bench's)
+Vdd VDD 0 {vdd}
+Vrefp REFP_SRC 0 {vrefp}
 Rrefp REFP_SRC VREFP 1k
 Crefp VREFP 0 10p
-Vrefn REFN_SRC 0 pwl(0 0 1u {vrefn})
+Vrefn REFN_SRC 0 {vrefn}
 Rrefn REFN_SRC VREFN 1k
 Crefn VREFN 0 10p
-Vvcm VCM_SRC 0 pwl(0 0 1u {vcm})
+Vvcm VCM_SRC 0 {vcm}
 Rvcm VCM_SRC VCM 1k
 Cvcm VCM 0 10p
 
@@ -155,6 +155,16 @@ Rerr8 ERR8 0 1e12
 * Each ERR node hangs on 1 F and 1 TOhm alone, so the operating point leaves it wherever the
 * solver's current tolerance allows (0.49 mV once, at ss_hot sample 4). It starts at zero.
 .ic v(ERR1)=0 v(ERR2)=0 v(ERR3)=0 v(ERR4)=0 v(ERR5)=0 v(ERR6)=0 v(ERR7)=0 v(ERR8)=0
+
+* Every latch starts reset, so the operating point at full supply has one state to find.
+.ic v(Q1)=0 v(QB1)={vdd} v(Q2)=0 v(QB2)={vdd} v(Q3)=0 v(QB3)={vdd} v(Q4)=0 v(QB4)={vdd}
+.ic v(Q5)=0 v(QB5)={vdd} v(Q6)=0 v(QB6)={vdd} v(Q7)=0 v(QB7)={vdd} v(Q8)=0 v(QB8)={vdd}
+
+* TAPS START AT THEIR IDEAL VALUES
+* From there two cycles bring every tap within 0.2 mV of its fixed point, as four did from 0 V,
+* and the search starts two cycles sooner (doc/records.md).
+.ic v(RP1)={vcm + theta1/2} v(RN1)={vcm - theta1/2} v(RP2)={vcm + theta2/2} v(RN2)={vcm - theta2/2} v(RP3)={vcm + theta3/2} v(RN3)={vcm - theta3/2} v(RP4)={vcm + theta4/2} v(RN4)={vcm - theta4/2}
+.ic v(RP5)={vcm + theta5/2} v(RN5)={vcm - theta5/2} v(RP6)={vcm + theta6/2} v(RN6)={vcm - theta6/2} v(RP7)={vcm + theta7/2} v(RN7)={vcm - theta7/2} v(RP8)={vcm + theta8/2} v(RN8)={vcm - theta8/2}
 
 .control
 set num_threads=1

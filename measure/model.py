@@ -5,7 +5,7 @@ the string, with its taps (extracted C1, C2 and C0 for the charge-sharing equati
 search on ideal taps and input (the comparator's offset and the kick on its own taps and
 input), the search of the outermost thresholds with all eight comparators on one input (the
 kick of the other seven on the shared input), and the comparator's noise. The ramp of the
-whole quantizer then steps through a window about each model threshold, in four pieces that
+whole quantizer then steps through a window about each model threshold, in two pieces that
 run side by side.
 """
 
@@ -23,7 +23,7 @@ from model import agreement, modulator, quantizer
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "model_ramp.sp"
 PERIOD = 31.25e-6
-SETTLE_CYCLES = 3  # power-up cycles ahead of the ramp, not judged
+SETTLE_CYCLES = 2  # cycles ahead of the ramp from taps at their ideal values, not judged
 COUNT = len(THETA_MV)
 STEP_MV = 2.0
 # Odd millivolts about each model threshold, so that no strobe falls on it (design review, R5).
@@ -32,7 +32,9 @@ STEP_MV = 2.0
 # bracket that reaches into the next window, which fails all the same.
 OFFSETS_MV = np.arange(-7.0, 7.0 + STEP_MV / 2, STEP_MV)
 REACH_MV = 600.0  # one level each end, so that every comparator reads both 0 and 1
-PER_PIECE = 2  # thresholds in each piece of the ramp; the pieces run side by side
+# Each piece starts from power-up, and its three settle cycles cost more than a ramp cycle, so
+# two pieces of four thresholds; four of two took 6 more cycles a corner.
+PER_PIECE = 4
 LEVEL_EDGE = 1e-6  # input moves over 1 us, starting at each CLK fall
 INPUT_TOLERANCE_MV = 0.5
 RAW = "model_ramp.raw"
@@ -56,12 +58,20 @@ def ramp_pieces(model_mv):
 def input_points(levels_mv, vcm, sign):
     """PWL points of one input side: level i holds over strobe SETTLE_CYCLES + i."""
     levels = np.concatenate([[levels_mv[0]] * SETTLE_CYCLES, levels_mv])
-    points = [(0.0, 0.0), (1e-6, vcm + sign * 0.5e-3 * levels[0])]
+    points = [(0.0, vcm + sign * 0.5e-3 * levels[0])]
     for cycle in range(1, len(levels)):
         fall = cycle * PERIOD  # CLK falls at the end of each period
         points += [(fall, vcm + sign * 0.5e-3 * levels[cycle - 1]),
                    (fall + LEVEL_EDGE, vcm + sign * 0.5e-3 * levels[cycle])]
     return points
+
+
+def initial_state():
+    """The .ic lines that start every tap at its ideal value and every latch reset."""
+    taps = " ".join(f"v(xq.rp{k})={{vcm{0.5e-3 * theta:+g}}} v(xq.rn{k})={{vcm{-0.5e-3 * theta:+g}}}"
+                    for k, theta in enumerate(THETA_MV, start=1))
+    latches = " ".join(f"v(t{k})=0 v(xq.tb{k})={{vdd}}" for k in range(1, COUNT + 1))
+    return f".ic {taps}\n.ic {latches}"
 
 
 def ramp_deck(header, netlist, levels_mv, vcm):
@@ -70,7 +80,7 @@ def ramp_deck(header, netlist, levels_mv, vcm):
 
     cycles = SETTLE_CYCLES + len(levels_mv)
     return Template(TEMPLATE.read_text()).substitute(
-        header=header, netlist=netlist, root=ROOT,
+        header=header, netlist=netlist, root=ROOT, start=initial_state(),
         inp=pwl(input_points(levels_mv, vcm, +1)), inn=pwl(input_points(levels_mv, vcm, -1)),
         tstop=f"{cycles * PERIOD + 1e-6:.9g}", raw=RAW)
 

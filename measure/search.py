@@ -15,7 +15,7 @@ from measure.waves import at, crossings, require
 from model import modulator
 
 PERIOD = 31.25e-6
-SETTLE_CYCLES = 4  # three moved four thresholds by 0.5 mV at tt; five gave the same as four
+SETTLE_CYCLES = 2  # from taps started at their ideal values; from 0 V it took four
 STEPS_MV = (32.0, 16.0, 8.0, 4.0, 2.0, 1.0, 0.5)
 SPAN_MV = 64.0
 CHECK_MV = 10.0
@@ -172,12 +172,22 @@ def stiff_deck_text(template, header, netlist):
 
     Against the search on the string and the one-eighth share, this separates the
     comparator's own offset from the tap's error and from the kick on its taps and input.
+    The string drives nothing here, so it is left out: a third of the deck's devices.
     """
     text = deck_text(template, header, netlist)
-    lines, taps, inputs = [], 0, 0
+    lines, taps, inputs, string = [], 0, 0, 0
+    in_string = False
     for number, line in enumerate(text.splitlines()):
         if number == 0:
             line = "* Threshold search of the eight comparators on ideal taps and inputs"
+        if line.startswith("XREF "):
+            in_string, string = True, string + 1
+            continue
+        if in_string and line.startswith("+"):
+            continue
+        in_string = False
+        if line.startswith(".ic v(RP"):
+            continue
         match = SLICE_TAPS.match(line)
         if match:
             k = match.group(2)
@@ -189,9 +199,9 @@ def stiff_deck_text(template, header, netlist):
             line = SLICE_SOURCE_RESISTOR.sub(rf"\1 {STIFF_OHMS}", line)
             inputs += 1
         lines.append(line)
-    if (taps, inputs) != (COUNT, 2 * COUNT):
-        raise ValueError(f"search template does not hold {COUNT} comparators on their taps "
-                         "and their input networks")
+    if (taps, inputs, string) != (COUNT, 2 * COUNT, 1):
+        raise ValueError(f"search template does not hold one string and {COUNT} comparators "
+                         "on their taps and their input networks")
     return "\n".join(lines) + "\n"
 
 

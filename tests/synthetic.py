@@ -126,7 +126,7 @@ def startup_vectors(cycles=20, ratio=0.1, dead=False, code=5, code_from=3, tap_o
 
 # SEARCH
 
-SETTLE = 4
+SETTLE = 2
 STEPS_MV = (32.0, 16.0, 8.0, 4.0, 2.0, 1.0, 0.5)
 CHECK_MV = (10.0, 10.0, -10.0)
 STROBE_WIDTH = 300e-9

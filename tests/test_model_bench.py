@@ -30,7 +30,7 @@ def model_ramp_vectors(levels_mv, ramp_thresholds_mv, vcm=0.9):
 def test_levels_step_through_each_model_threshold_off_its_value():
     thresholds = THETA_MV + np.array([3.0, -2.0, 0.5, 0.0, 1.0, -4.0, 2.0, 6.0])
     pieces = model.ramp_pieces(thresholds)
-    assert len(pieces) == 4
+    assert len(pieces) == 2
     levels = np.concatenate(pieces)
     assert levels[0] == -600.0 and levels[-1] == 600.0
     assert len(levels) == 2 + 8 * 8
@@ -42,13 +42,13 @@ def test_levels_step_through_each_model_threshold_off_its_value():
         assert np.max(np.diff(near)) == pytest.approx(2.0)
 
 
-def test_each_piece_holds_two_windows_in_order():
+def test_each_piece_holds_four_windows_in_order():
     pieces = model.ramp_pieces(THETA_MV)
     for number, piece in enumerate(pieces):
         inside = piece[np.abs(piece) < 600.0]
-        assert len(inside) == 16
-        assert inside[0] == pytest.approx(THETA_MV[2 * number] - 7.0)
-        assert inside[-1] == pytest.approx(THETA_MV[2 * number + 1] + 7.0)
+        assert len(inside) == 32
+        assert inside[0] == pytest.approx(THETA_MV[4 * number] - 7.0)
+        assert inside[-1] == pytest.approx(THETA_MV[4 * number + 3] + 7.0)
 
 
 def test_levels_refuse_thresholds_that_overlap():

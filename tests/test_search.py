@@ -12,8 +12,8 @@ OFFSETS_MV = [3.3, -12.1, 40.2, -0.2, 0.1, 63.9, -44.6, 17.77]
 
 
 def test_schedule_matches_the_synthetic_bench():
-    assert search.decision_cycles() == list(range(5, 13))
-    assert search.check_cycles() == list(range(13, 16))
+    assert search.decision_cycles() == list(range(3, 11))
+    assert search.check_cycles() == list(range(11, 14))
     assert search.STEPS_MV == (32.0, 16.0, 8.0, 4.0, 2.0, 1.0, 0.5)
     assert [1e3 * level for level in search.probe_levels()] == pytest.approx(
         [10.0, 10.0, -10.0])
@@ -64,7 +64,7 @@ def test_evaluate_recovers_every_threshold():
 
 
 def test_output_not_reset_is_a_stale_decision():
-    message = r"comparator 3 step 4 \(strobe at 265.62\d us\): output not reset"
+    message = r"comparator 3 step 4 \(strobe at 203.12\d us\): output not reset"
     with pytest.raises(RuntimeError, match=message):
         search.evaluate(search_vectors(OFFSETS_MV, unreset=(3, 4)))
 

@@ -193,3 +193,22 @@ def test_shared_shift_refuses_missing_comparators():
         search.shared_shift({5: 75.0, 8: 525.0}, {8: 525.0})
     with pytest.raises(ValueError):
         search.shared_shift({5: 75.0}, {})
+
+
+# STIFF TAPS AND INPUT
+
+def test_stiff_deck_holds_ideal_taps_and_no_string():
+    text = search.stiff_deck_text(search.TEMPLATE.read_text(), "/h/header.spice",
+                                  "/h/cells.spice")
+    comparators = re.findall(r"^XC(\d) INP\1 INN\1 (\S+) (\S+) ", text, re.MULTILINE)
+    assert [(int(k), plus, minus) for k, plus, minus in comparators] == [
+        (k, f"TP{k}", f"TN{k}") for k in range(1, 9)]
+    assert not re.search(r"^XREF|csref$|^\+ RN1", text, re.MULTILINE)
+    assert text.count(" phasegen\n") == 1
+    assert len(re.findall(r"^Rs[pn]\d S[PN]\d IN[PN]\d 1$", text, re.MULTILINE)) == 16
+
+
+def test_stiff_deck_rejects_a_template_without_its_string():
+    template = search.TEMPLATE.read_text().replace("XREF ", "XSTRING ")
+    with pytest.raises(ValueError, match="one string"):
+        search.stiff_deck_text(template, "/h/header.spice", "/h/cells.spice")
