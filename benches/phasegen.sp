@@ -16,10 +16,9 @@ Cph2 PH2 0 300f
 Cph2b PH2B 0 300f
 Cstb STROBE 0 50f
 
-* The edges are resolved by the truncation-error control; the step limit only spans the flat
-* stretches between them. 5 ns in place of 1 ns took four fifths off the run and moved every
-* timing by 0.1 ns or less at tt and ff_hot (doc/records.md).
-.tran 1n 66u 0 5n
+* Step limit 2 ns: half the run of 1 ns, every timing within 0.04 ns of it at tt and ff_hot.
+* 5 ns moved t_nov_rise at ff_hot by 0.54 ns (doc/records.md).
+.tran 1n 66u 0 2n
 .control
 run
 meas tran supply find v(vdd) at=30u

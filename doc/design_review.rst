@@ -98,7 +98,8 @@ CI, its command and result are in ``doc/records.md``.
      - Misses the CI aim.
      - The search settles the taps once per sample and steps every cycle in one transient.
        Steps are limited to 0.5 us, only needed nodes are saved, faults aim at short benches.
-     - CI wall time printed by ``.ci/run``; seconds per simulated cycle (recorded).
+     - CI wall time, core count and CPU minutes printed by ``.ci/run``; seconds per simulated
+       cycle and CPU minutes per bench (recorded, ``scripts/run_cost.py``).
    * - S1
      - Input held near +525 mV. Comparators 1 to 7 decide first with 150 to 1050 mV of
        overdrive and kick the shared input while comparator 8 is still deciding. The
@@ -165,7 +166,10 @@ test or run that now covers it.
        benches that run together. Then every device of the drawn string as one finger
        (288 transistors extracted where 384 were), three check strobes in the search, the two searches
        of each shared-input bench side by side, three settle cycles ahead of the ramp, start-up
-       over 17 cycles, and the PH1 fault aimed at the phase generator's bench.
+       over 17 cycles, and the PH1 fault aimed at the phase generator's bench. Later the model
+       fault aimed at a row at tt alone, the model bench's search on ideal taps without the
+       string, and the searches started from taps at their ideal values with two settle
+       cycles (G3).
      - CI wall time and core-minutes per bench (``doc/records.md``).
    * - F4
      - The power bench wired the top level out by hand, so a change to it was missed.
@@ -296,3 +300,94 @@ reviewer found:
      - Low.
      - Not built. The latch in use holds its state while S and R are equal.
      - Not run.
+
+Review of the model landing
+---------------------------
+
+The design at 5ac3510 was read as netlists and run: a clean-clone CI, the power bench at ss_cold
+and ff_hot, and ramps of the whole quantizer with the input's common mode and source moved off
+the specified ones. A second reviewer then read the revised plan by hand calculation (H1 to
+H5). Findings that the later power and input work takes up are marked as not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Whole quantizer at tt, input common mode at VCM - 30 to + 30 mV: theta8 moves from 591 to
+       463 mV and theta5 from 91 to 63 mV (-2.1 and -0.47 mV per mV). At the outer thresholds
+       the low gates are off and the comparator compares INP with REFP alone.
+     - Risks threshold error for a loop filter whose common mode sits off VCM.
+     - Measured and bounded, not removed: a search at VCM +- 25 mV with the model's SQNR as a
+       project row, and the common-mode range in the datasheet.
+     - Not yet covered: no bench moves the input's common mode.
+   * - G2
+     - Power on the drawn string: 0.426 uW at tt, 0.331 uW at ss_cold, 2.11 uW at ff_hot, where
+       about 1.6 uW is static current.
+     - Breaks the power row.
+     - Circuit changes to the switches and the comparator's charge, and the static paths found
+       and removed.
+     - ``power`` at tt (listed on signoff/pending). The row at ff_hot is not built yet.
+   * - G3
+     - A two-core design machine: 296 CPU-minutes need about 150 minutes there, against CI's
+       120.
+     - No submission from such a machine lands.
+     - The model fault reruns one model bench, the model bench's own searches and ramp cost
+       less, and the searches start from taps at their ideal values (``doc/design_notes.md``,
+       CI time).
+     - ``.ci/run`` prints its wall time, core count and CPU minutes; one CI run pinned to two
+       cores is recorded in ``doc/records.md``.
+   * - G4
+     - The model's kick is the search on the string less the search on ideal taps and the tap
+       error, so the model's threshold equals the search on the string plus the shared-input
+       term by construction.
+     - Low.
+     - Open: a kick predicted from the charge that the comparator draws at the strobe and the
+       source's impedance.
+     - Not covered. ``model_agreement`` tests the one-comparator search against the whole
+       quantizer's ramp.
+   * - G5
+     - The input carries 8 x 0.43 pF of MIM per side against the specified 0.5 pF source.
+     - Low for the quantizer, a cost for the modulator.
+     - State it in the datasheet's ports table.
+     - Not yet covered: the ports table gives the specified source only.
+   * - G6
+     - tt, source of 20 kOhm and 5 pF a side: theta8 at 495 mV against 527 mV.
+     - Risks threshold error with a stiffer loop-filter output.
+     - Measured and guarded with G1's bench.
+     - Not yet covered.
+   * - H1
+     - Comparator 8 at ss_cold with its pairs on their own tails: beyond about 225 mV a pair is
+       fully steered, so +-375 and +-525 mV follow the tails' mismatch.
+     - High for that option.
+     - The option was dropped; the four devices keep one tail.
+     - ``circuits/cmp.spice``; the separate-tails run in ``doc/design_notes.md`` (25 to 29 mV
+       sigma at +525 mV).
+   * - H2
+     - With one shared tail no sizing holds theta8 within 10 mV at VCM + 30 mV.
+     - Medium.
+     - The common-mode row is the model's SQNR with thresholds searched at VCM +- 25 mV.
+     - Not yet covered, as G1.
+   * - H3
+     - ff_hot: the phase generator draws 0.98 uW against about 0.26 uW of charge; the static
+       part on VDD sits in the latches' off width.
+     - Breaks a power row at ff_hot.
+     - Split the static current by supply and block from a quiet PH1 window first.
+     - Not yet run.
+   * - H4
+     - At 3.8 s a whole-quantizer cycle the rows cost about 200 CPU-minutes and 270 with the
+       model fault; the levers named did not close a budget.
+     - CI misses two cores.
+     - A budget of runs times measured seconds per bench, before and after each change.
+     - ``doc/records.md``, CI time budget.
+   * - H5
+     - The threshold budget had no common-mode line: 41 mV planned with 4 mV left.
+     - Low.
+     - A common-mode line of +-10 mV, random sigma cut to 4.6 mV, and the range measured by a
+       recorded run with mismatch at VCM +- 10 mV.
+     - Not yet covered.

@@ -247,9 +247,14 @@ their failures shaped it.
   cut from four to three, since the start-up bench shows every tap within 0.1 mV of its fixed
   point by the fourth strobe at tt and ss_cold. At tt with no mismatch four thresholds then
   moved 0.5 mV inward (-375.25 to -374.75, -225.25 to -224.75, +225.25 to +224.75 and
-  +523.25 to +522.75 mV), while five settle cycles gave the same thresholds as four. Something
-  other than the taps is still settling at the fourth strobe; it was not separated, and the
-  search keeps four settle cycles.
+  +523.25 to +522.75 mV), while five settle cycles gave the same thresholds as four. The taps
+  saved in the model bench's search show why: from 0 V each differential tap is still 0.1 to
+  0.2 mV from its later value at the fourth strobe (65, 6 and 1.4 mV off at the first three),
+  enough to flip a last bisection step. The search now starts with its supplies up, every tap
+  at its ideal value and every latch reset (.ic), and keeps two settle cycles: by the third
+  strobe the taps are as close to their later values as the strobe-to-strobe kick of the
+  decisions lets them be (0.1 to 0.2 mV). The worst samples of the 30 at ss_cold and ss_hot are
+  unchanged (doc/records.md).
 - **The shared-input benches ran their two searches one after the other.** Each ran the
   one-eighth-share search and then the shared one, about 3 minutes in all, and the pair was the
   last thing of the quantizer's rows in CI. The two searches now run side by side, one ngspice
@@ -324,3 +329,28 @@ their failures shaped it.
   60 search samples beside them, and the faults 344 s. The project row at threshold 8 on the
   shared input now reads the model bench, which makes the same two searches at every corner,
   in place of a bench of its own.
+
+## CI time
+
+- **CI did not fit a two-core machine.** At 5ac3510 a clean-clone CI took 296 CPU-minutes on 8
+  cores, and pinned to two cores it had not finished its rows after 120 minutes. Three causes,
+  measured one at a time:
+  - The model fault reran the model bench at all four corners, about 40 CPU-minutes. It now
+    fails a project row that holds the same figure at tt alone, so it reruns one model bench.
+  - The model bench searched the comparators on ideal taps with the whole extracted string
+    still in the deck, driving nothing. Without the string that search takes a third of the
+    time. The model's ramp ran in four pieces, each from power-up; it now runs in two pieces,
+    each from taps at their ideal values.
+  - The extracted string is about 70 % of every whole-quantizer cycle. A search deck with the
+    comparators on ideal taps took 23 s at tt, 79 s with the extracted string beside it and
+    driving nothing, 47 s with the schematic string, and 43 s with the extracted string less
+    its 1296 coupling capacitors. Numerical settings did not help: trtol=2 saved a third and
+    moved thresholds by up to 2 mV, trtol=3 broke the check strobes, a 1 us step limit saved
+    0 to 15 % and moved thresholds by 0.5 mV, and newtrunc, rshunt, gmin and vntol changed
+    nothing that counts. Fewer cycles were the lever left, and the search and the model ramp now
+    start from taps at their ideal values (Threshold search, above).
+- **CPU time on 8 cores reads high.** The same search deck run alone took 68 s of CPU; two
+  side by side 61 to 67 s each, four 77 to 81 s, eight 104 to 111 s. With every core busy each
+  simulation takes about 1.6 times the CPU time that it takes alone, so the CPU minutes that CI
+  prints on 8 cores are about half as much again as on 2 cores for the same work.
+
