@@ -32,8 +32,8 @@ STEP_MV = 2.0
 # bracket that reaches into the next window, which fails all the same.
 OFFSETS_MV = np.arange(-7.0, 7.0 + STEP_MV / 2, STEP_MV)
 REACH_MV = 600.0  # one level each end, so that every comparator reads both 0 and 1
-# Each piece starts from power-up, and its three settle cycles cost more than a ramp cycle, so
-# two pieces of four thresholds; four of two took 6 more cycles a corner.
+# Each piece repeats the settle cycles, so two pieces of four thresholds; four pieces of two
+# cost four more cycles a corner.
 PER_PIECE = 4
 LEVEL_EDGE = 1e-6  # input moves over 1 us, starting at each CLK fall
 INPUT_TOLERANCE_MV = 0.5

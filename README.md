@@ -23,7 +23,7 @@ The capacitor string is drawn (doc/csref_layout.md), and every quantizer bench s
 extraction (capacitance only) in place of its schematic; the other blocks are schematics with
 estimated wire loads. The figures come from `signoff run signoff/quantizer.toml` and
 `signoff run signoff/csref.toml` in one clean-clone CI run (doc/records.md names its commit),
-with the bench and corner named in each row; the run is the clean-clone CI run at c2b7e90. signoff's table calls them schematic figures,
+with the bench and corner named in each row; the run is the clean-clone CI run at 8b295dc. signoff's table calls them schematic figures,
 because only the string is drawn; the string in them is the extracted one. The model rows come
 from the Python model, whose parameters are taken from block runs at the same corner, and the
 encoder rows from its RTL in Icarus and its routed layout. The limits are the specification's.
@@ -40,16 +40,17 @@ row with its minimum, typical and maximum, and the main plots.
 | threshold error | 45 mV | 16.25 mV at ss_cold, 15.25 mV at ss_hot (worst of 30 samples each, every sample passes) | search, ss_cold and ss_hot, 30 samples each | met |
 | decision time, 5 mV | 2 us | 0.0299 us | comparator, ss_cold | met |
 | power | 0.4 uW | 0.426 uW (references 0.032, comparators and latches 0.178, phase generator 0.216 uW); 0.350 uW with the schematic string in `signoff sim` (doc/records.md) | power, tt | pending |
-| model agreement | 8 mV | 3, 3, 3, 3 mV (model against the extracted quantizer's ramp) | model, tt, ss_cold, ss_hot, ff_hot | met |
+| model agreement | 8 mV | 3, 5, 3, 3 mV (model against the extracted quantizer's ramp) | model, tt, ss_cold, ss_hot, ff_hot | met |
 | SQNR (model) | 85 dB | 89.86 dB worst (ss_hot sample 19), 91.56 dB best, every sample passes | search, ss_cold and ss_hot, 30 samples each | met |
 | encoder bench, reset | 0 words, 0 bits | 0, 0 (RTL in Icarus) | encoder, once | met |
 | encoder route, slack | 0 violations, 0 ns | 0; 23.19 ns slow, 28.13 ns fast, 5 % derate (routed on sky130hd) | flow, once | met |
 
 Project rows, from the same run: the ramp with the encoder's RTL co-simulated gives 0 cycles
-whose code is not the ones count of its word, at every corner; the shared-input search puts theta5 -0.5 mV from the one-eighth
-share at ss_cold (shared5, limit 3 mV, met) and theta8 +5.5 mV (the model bench's searches, missed, pending); on the phase generator
-(every corner, worst shown) STROBE falls 16.16 ns before PH2 ends (limit 10 ns), the
-non-overlap times are 14.73 and 14.74 ns (limit 10 ns) and PH1 lasts 15.60 us (limit 1 us).
+whose code is not the ones count of its word, at every corner; the shared-input search puts theta5 -1.0 mV from the one-eighth
+share at ss_cold (shared5, limit 3 mV, met) and theta8 +6.0 mV (the model bench's searches, missed, pending); the model's
+agreement at tt alone, which the model fault aims at, is 3 mV (limit 8 mV, met); on the phase generator
+(every corner, worst shown) STROBE falls 16.13 ns before PH2 ends (limit 10 ns), the
+non-overlap times are 14.71 and 14.75 ns (limit 10 ns) and PH1 lasts 15.60 us (limit 1 us).
 
 The specification's stretch rows gate nothing: threshold error within 30 mV is met (16.25 mV), and
 power under 0.2 uW is missed (0.426 uW).
@@ -95,12 +96,17 @@ Python, which has klayout.db):
 
 Both first build the encoder's RTL into build/encoder (`make encoder`), which the ramp loads.
 
-CI runs `.ci/run`, which calls `make check`, prints signoff/pending and its own wall time.
-On a clean clone with an empty HOME and 8 cores, .ci/run passed at c2b7e90 in 2025 s, and in
-1788 s and 1859 s at the two commits before it with the model bench as it now runs; CI aims at
-30 minutes, which the last run missed. The four ramps (16 to 18 minutes each in that run), the
-60 search samples and the four model benches take most of the time, and the model fault reruns
-the model bench at every corner (doc/records.md).
+CI runs `.ci/run`, which calls `make check`, prints signoff/pending, its wall time with the
+number of cores it had, and the CPU minutes of everything it ran. It must fit a design machine
+of two cores. On a clean clone with an empty HOME, .ci/run passed at 470b0e1 in 1794 s on 8
+cores (215.9 CPU-minutes) and in 5897 s, 98.3 minutes, pinned to two cores (`taskset -c 0,1
+bash .ci/run`, 195.5 CPU-minutes), with the same figures in both, and at 8b295dc (the phase
+generator's bench at a 2 ns step limit) in 1884 s on 8 cores (225.4 CPU-minutes); the 8-core
+times vary by about 5 % from run to run with the machine's load. The four ramps, the 60 search
+samples and the four model benches take most of the time, and every whole-quantizer cycle costs
+what the extracted string costs (doc/records.md, CI time budget). The two-core run has 1.7
+minutes of margin and the CPU minutes are over the 170 aimed at, so a change that adds
+simulation must take as much out elsewhere.
 
 The project needs `signoff`, the sign-off command installed on the design machines, as well as
 ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the SKY130 PDK under $PDK_ROOT

@@ -378,11 +378,169 @@ and 8; at ss_cold both read 5.50 mV, as the shared8 bench it replaces did.
 The search at ss_cold with two mismatch samples on 1ac78aa gave sqnr_db 91.04 and 90.34 (the
 row's limit is 85 dB), with the corner's noise estimate of 0.329 mV rms, in 66 s.
 
+## CI time budget (G3, H4)
+
+    python3 scripts/run_cost.py build/signoff/quantizer    # after a whole run; one line a bench
+
+CI must fit a design machine of two cores: under 100 minutes of wall time pinned to two cores
+(`taskset -c 0,1 bash .ci/run`) and at most 170 CPU-minutes. The budget is the runs that CI makes
+times the CPU time of one run, measured with at most three simulations on the machine at once.
+Before is 5ac3510, after is 8b295dc (470b0e1 with the phase generator's step limit at 2 ns).
+
+| bench | runs in CI | cycles a run | CPU s a run | CPU minutes |
+|---|---|---|---|---|
+| ramp | 4 | 243 | 868 (tt alone, e7a6860) | 57.9 |
+| search, 30 samples at ss_cold and ss_hot | 60 | 15, then 13 | 64.5, then 50.9 (tt, side by side) | 64.5, then 50.9 |
+| model | 4 | 138, then 122 (a) | 572, then 433 (b) | 38.1, then 28.9 |
+| model fault | 4, then 1 | as model | as model | 38.1, then 7.2 |
+| startup | 4 | 17.5 | 73 (tt alone) | 4.9 |
+| shared5 (ss_cold) | 1 | 2 x 15, then 2 x 13 | 129, then 102 | 2.2, then 1.7 |
+| phase generator and the PH1 fault | 4 + 4 | 2 | 25 to 34, then 13 to 17 (1 ns, then 2 ns step limit) | 4.0, then 2.0 |
+| power (tt) | 1 | 10.5 | 82 | 1.4 |
+| taps (ff_hot, both configurations) | 2 | 11 | 74 | 2.5 |
+| comparator (ss_cold) | 1 | 8 | 42 | 0.7 |
+| encoder, flow, drawn checks, layout fault, tests, set-up | | | | about 6 |
+| all | | | | 220, then 164 |
+
+(a) Before: four searches of 15 cycles and four ramp pieces of 19 or 20 cycles, each from
+power-up. After: three searches of 13 cycles, the search on ideal taps without the string, and
+two ramp pieces of 35 cycles.
+(b) Four searches at 64.5 s and 78 ramp cycles at 3.9 s, then three searches at 50.9 s, the
+ideal-tap search at 20 s and 70 ramp cycles at 3.6 s. The model bench run whole at tt took 857 s
+of CPU at 5ac3510 with the ramp and start-up benches beside it, and 546 s at 470b0e1 alone with
+its own six processes.
+
+The changes, each measured on its own:
+
+- The model fault fails a project row, model_agreement_typical, that holds the model's
+  agreement at tt alone, so it reruns one model bench in place of four. On a patched copy,
+  `signoff sim signoff/quantizer.toml model --corner tt --samples 0` gave model_ramp_mv
+  292.34 mV against the 8 mV limit.
+- The model bench's search on ideal taps leaves the string out of its deck: 28 s against 75 to
+  80 s for each of the three searches on the string beside it, at tt. The model's thresholds do
+  not depend on that search; it splits the comparator's offset from the kick.
+- The model's ramp runs in two pieces of four thresholds in place of four of two.
+- The threshold search starts with the supplies up, every tap at its ideal value and every latch
+  reset, and keeps two settle cycles in place of four from 0 V. At tt, with three runs side by
+  side: 64.5 s before, 50.9 s after. The model bench's ramp starts the same way, with two settle
+  cycles in place of three. The model bench at tt then took 546 s of CPU (616 s with the
+  first three changes alone, 857 s at 5ac3510 with two other benches running).
+- The phase generator's bench steps at most 2 ns in place of 1 ns: 13 s against 25 s at
+  ff_hot and 17 s against 28 s at tt, run with signoff's ngspice start-up file. Every timing
+  stayed within 0.04 ns (ff_hot: t_nov 14.71 and 14.75 ns against 14.73 and 14.74, STROBE
+  margin 16.13 against 16.16 ns, PH1 15.604 against 15.602 us; tt: 31.25, 31.22, 22.25 ns and
+  15.618 us against 31.22, 31.20, 22.29 ns and 15.618 us). A 5 ns limit took four fifths off
+  but moved t_nov_rise at ff_hot to 14.20 ns. The CI runs at 470b0e1 below were made with the
+  5 ns limit; 8b295dc has 2 ns.
+- Tried and not kept: trtol=2 (a third less time, thresholds up to 2 mV further out), trtol=3
+  (comparators failed their check strobes), a 1 us step limit in the search (0 to 15 % less,
+  thresholds within 0.5 mV), newtrunc, rshunt=1e12, gmin=1e-11 and vntol=1e-5 (no gain).
+
+Differential taps (mV, comparators 1 to 8) just before the strobes of the search at tt, from
+the taps that the model bench's search saves:
+
+| strobe | from 0 V (5ac3510) | from ideal taps (470b0e1) |
+|---|---|---|
+| 1 | -459.69 -330.12 -198.32 -67.50 +65.36 +198.29 +327.20 +461.41 | -524.90 -374.92 -224.95 -74.99 +74.99 +224.95 +374.92 +524.89 |
+| 2 | -518.65 -370.00 -221.78 -74.46 +74.05 +222.84 +369.61 +518.41 | -524.09 -374.21 -224.38 -75.28 +74.80 +225.34 +374.35 +523.76 |
+| 3 | -523.56 -373.69 -224.05 -75.25 +74.73 +224.92 +373.72 +523.12 | -524.06 -374.07 -224.20 -75.38 +74.79 +225.32 +374.25 +523.65 (first decision) |
+| 4 | -523.91 -373.93 -224.18 -75.38 +74.78 +225.18 +373.96 +523.42 | -524.15 -374.18 -224.23 -75.41 +74.86 +225.51 +374.31 +523.82 |
+| 5 | -523.82 -373.93 -224.06 -75.31 +74.76 +225.26 +373.96 +523.36 (first decision) | -523.91 -374.00 -224.28 -75.33 +74.84 +225.34 +374.06 +523.49 |
+
+From the second strobe on, each tap moves 0.1 to 0.2 mV from strobe to strobe with the
+decisions before it, which is as settled as the search can see.
+
+Thresholds with no mismatch (mV, comparators 1 to 8):
+
+| corner | from 0 V, four settle cycles (5ac3510) | from ideal taps, two settle cycles (470b0e1) |
+|---|---|---|
+| tt | -524.25 -375.25 -225.25 -75.75 +75.25 +225.25 +374.25 +523.25 | -524.75 -374.75 -224.75 -75.75 +75.25 +224.75 +374.25 +523.25 |
+| ss_cold | -524.25 -372.75 -222.75 -74.25 +73.75 +222.25 +372.75 +522.75 | -523.75 -372.75 -222.75 -74.25 +73.75 +222.25 +372.75 +522.75 |
+| ss_hot | -523.75 -372.75 -223.75 -74.75 +74.25 +223.75 +372.75 +522.75 | the same |
+| ff_hot | -528.75 -377.75 -227.25 -76.25 +75.75 +227.25 +377.25 +526.75 | -528.75 -378.25 -227.25 -76.25 +75.75 +227.25 +377.75 +526.75 |
+
+Seven thresholds of 32 moved by 0.5 mV, the search's resolution, in both directions. With
+mismatch, `signoff sim signoff/quantizer.toml search --corner ss_cold` and `--corner ss_hot`
+(30 samples each) at 470b0e1 gave the CI's worst figures of c2b7e90 exactly: 16.25 mV at
+ss_cold sample 22, 15.25 mV at ss_hot sample 22, every sample passing, SQNR 89.86 dB at ss_hot
+sample 19 (90.11 dB at ss_cold sample 28).
+
+Model agreement at ss_cold read 5 mV at 470b0e1 against 3 mV before. Run at 5ac3510 and
+470b0e1 (`signoff sim signoff/quantizer.toml model --corner ss_cold`), comparator 3's model
+threshold moved from -224.43 to -224.50 mV, and with it every level of its ramp window. Its
+transition lies at about -221.45 mV: the level at -221.43 mV read 1 before and the one at
+-221.50 mV read 0 after, so the bracket moved one 2 mV step and the far edge from 3 to 5 mV.
+The transition and the model are where they were; the figure steps by 2 mV where a
+transition sits on a level.
+
+CPU time grows with the load. The search deck at tt (5ac3510) took 68 s of CPU alone, 61 to
+67 s with two copies side by side, 77 to 81 s with four and 104 to 111 s with eight, so a run
+on eight busy cores costs about 1.6 times its CPU time alone. The same deck took 53 to 68 s
+alone at different hours of the same day. (An earlier record, at c50477a, found no slowdown
+with eight copies.) CPU minutes from a run on eight cores are therefore not comparable with a
+run on two.
+
+Where a search's time goes (tt, 5ac3510, one run each, `rusage all`): the deck took 68 s with
+39952 iterations over 6722 time points, 430 a cycle, of which about 240 fall in the 100 ns after
+CLK rises and 130 to 150 in the 2 us after it falls. With the comparators on ideal taps and no
+string it took 23 s; with the extracted string beside them, driving nothing, 79 s; with the
+schematic string 47 s; with the extracted string less its 1296 coupling capacitors 43 s, and
+less the 379 of them under 0.1 fF, 60 s. The extracted string is therefore about 70 % of every
+whole-quantizer cycle, and its coupling capacitors about half of that. Eight more latches
+hanging on the comparators' outputs added about a third in one run, but that run's reference
+was itself slow, so the latches' share was not settled.
+
+What CI measured. The CPU minutes are the user and system time that .ci/run prints; the
+minutes per bench are the spans of each ngspice process in the run folders
+(`scripts/run_cost.py`), which equal CPU time where every process had a core and overstate it
+for the model and shared-input benches, whose processes ran more than one to a core.
+
+| run | wall time | CPU minutes | ramp | search | model | model fault | start-up | rest |
+|---|---|---|---|---|---|---|---|---|
+| 5ac3510, 8 cores | 2320 s | 296 | 82 | 84 | 142 (spans) | in 417 s of faults | | 32 |
+| 470b0e1, 8 cores | 1794 s | 215.9 | 84.9 | 68.3 | 65.3 (spans) | 7.0 (spans) | 7.2 | 16.4 |
+| 470b0e1, pinned to 2 cores | 5897 s | 195.5 | 63.8 | 58.2 | 104.3 (spans) | 15.4 (spans) | 5.3 | 18.2 |
+
+The two runs at 470b0e1 gave the same value in every row of spec/values.csv. On two cores the
+ramps took 16.0 minutes each and a search sample 58 s, 10 to 15 % more than the runs that the
+budget was made from, so CI used 195.5 CPU-minutes against the 164 of the budget and 170 of
+the aim, and finished 1.7 minutes inside the 100. The budget does not close with margin. What
+is left is the cost of a whole-quantizer cycle, most of it the extracted string's devices and
+coupling capacitors; fewer coupled pairs in the drawn array (units shielded from their
+neighbours) is the lever that this work did not take.
+
 ## CI run (R9)
 
     env -i PATH=... PDK_ROOT=... PDK=... PYTHON_EXE=... FLOW_HOME=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
+    env -i ... CI=true taskset -c 0,1 bash .ci/run    # the same, pinned to two cores
 
-Made on commit c2b7e90. It exited 0 in 2025 s (33.8 minutes): `signoff run
+Made on commit 470b0e1, once on 8 cores and once pinned to two cores, each on a clean clone
+with an empty HOME and a copy of shared/ beside it. Both exited 0: `signoff run
+signoff/csref.toml` ended SIGNOFF PASS and `signoff run signoff/quantizer.toml` SIGNOFF OPEN,
+with power and shared_input_8 failing and on signoff/pending. On 8 cores: 1794 s and 215.9
+CPU-minutes, the quantizer's rows 1593 s and its three faults 180 s. Pinned to two cores:
+5897 s (98.3 minutes) and 195.5 CPU-minutes, rows 5532 s and faults 346 s. Every value of
+spec/values.csv was the same in the two runs. Against c2b7e90 (below) every row gave the same
+figure except:
+
+| figure | c2b7e90 | 470b0e1 |
+|---|---|---|
+| model_ramp_mv at ss_cold | 3.00 | 5.00 (comparator 3's transition on a level of its window, see CI time budget) |
+| shared_input_5 at ss_cold | 0.5 | 1.0 |
+| shared_input_8 at ss_cold | 5.5 | 6.0 |
+| phase generator at ff_hot: STROBE margin, t_nov fall and rise, PH1 width | 16.16, 14.73, 14.74 ns, 15.602 us | 16.08, 14.73, 14.20 ns, 15.606 us (5 ns step limit; 16.13, 14.71, 14.75 ns, 15.604 us with the 2 ns of 8b295dc, `signoff sim`) |
+
+The 30 samples at each slow corner gave the same worst threshold error (16.25 mV at ss_cold,
+15.25 mV at ss_hot, both sample 22) and the same worst SQNR (89.86 dB at ss_hot sample 19).
+
+A third clean-clone run, on 8b295dc (the phase generator's bench at 2 ns) with 8 cores, exited 0
+in 1884 s and 225.4 CPU-minutes (rows 1650 s, faults 213 s; the ramps 22.5 minutes each against
+21.2 at 470b0e1, the machine being slower that hour). Its values equal those of 470b0e1 except
+the phase generator's rows, which equal the `signoff sim` runs at 2 ns in the table above (worst
+at ff_hot: STROBE margin 16.13 ns, t_nov 14.71 and 14.75 ns, PH1 15.604 us). README and
+doc/datasheet.md are generated from, or quote, this run.
+
+The earlier record, made on commit c2b7e90. It exited 0 in 2025 s (33.8 minutes): `signoff run
 signoff/csref.toml` ended SIGNOFF PASS and `signoff run signoff/quantizer.toml` SIGNOFF OPEN,
 every failing item on signoff/pending. The quantizer's spec rows took 1657 s and its three
 faults 348 s; the two configurations ran side by side, and the quantizer benches simulated the
