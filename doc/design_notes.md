@@ -349,6 +349,9 @@ their failures shaped it.
     0 to 15 % and moved thresholds by 0.5 mV, and newtrunc, rshunt, gmin and vntol changed
     nothing that counts. Fewer cycles were the lever left, and the search and the model ramp now
     start from taps at their ideal values (Threshold search, above).
+  Pinned to two cores CI now takes 98.3 minutes and 195.5 CPU-minutes (doc/records.md), inside
+  the 100 minutes by 1.7 and over the 170 CPU-minutes aimed at. Not fixed: the cost of a cycle
+  of the extracted string, which a drawing with fewer coupled pairs would cut.
 - **CPU time on 8 cores reads high.** The same search deck run alone took 68 s of CPU; two
   side by side 61 to 67 s each, four 77 to 81 s, eight 104 to 111 s. With every core busy each
   simulation takes about 1.6 times the CPU time that it takes alone, so the CPU minutes that CI
