@@ -509,6 +509,50 @@ is left is the cost of a whole-quantizer cycle, most of it the extracted string'
 coupling capacitors; fewer coupled pairs in the drawn array (units shielded from their
 neighbours) is the lever that this work did not take.
 
+### Where a cycle's time goes, measured again (3067b5c)
+
+The search deck at tt, run as plain `ngspice -b` with `rusage all`, up to four copies on the
+machine at once. Its times spread by 10 to 15 % from run to run, so each variant was run beside
+the unchanged deck. This corrects the record above, whose reference run was slow.
+
+| variant of the search deck | s | iterations | accepted + rejected points |
+|---|---|---|---|
+| as in CI, extracted string | 48 to 57 | 33548 | 5679 + 1728 |
+| no string, taps held by sources | 23 | 30258 | 4934 + 1483 |
+| schematic string | 43 | 31976 | 5300 + 1653 |
+| extracted string less its 1205 coupling capacitors between signal nodes | 43 | 32256 | 5492 + 1640 |
+| schematic string less its 144 PMOS (a cost probe, not a working string) | 34 | 31836 | 5249 + 1625 |
+| eight more latches on the comparators' outputs | 74 (48 beside it) | 34827 | 5818 + 1729 |
+| eight more comparators on the same inputs and taps | 63 (48) | 34618 | 5766 + 1800 |
+| a second phase generator | 71 (48) | 38103 | 6244 + 1859 |
+| latches of 24 devices (input buffers left out, DEC from a NAND; a cost probe) | 46 and 50 (49 and 57) | 33039 | |
+
+The string is about half of a cycle and its coupling capacitors about an eighth, not the 70 %
+and half of it recorded above. The rest is shared by the latches, the comparators and the phase
+generator, at roughly the same cost per device as the string (0.08 to 0.1 s a device in this
+deck). Nearly all of the time is device evaluation (26 s of load against 9 s of
+factoring). Loading the netlist takes 6.5 s of each run.
+
+Settings tried again, and not kept:
+- itl4=30 gave the same 33548 iterations. Every rejected time point is rejected for its
+  truncation error, not for a Newton failure.
+- method=gear took 57 s and 44132 iterations and moved thresholds by up to 1 mV.
+- One settle cycle in place of two (`signoff sim signoff/quantizer.toml search --corner C
+  --samples 0` at all four corners) moved 14 of the 32 thresholds by 0.5 mV and comparators 3
+  and 6 at tt by 1.0 mV. Their thresholds lie within 0.25 mV of the ideal value, where the first
+  decision is made, and one cycle from the ideal taps leaves the taps 0.1 to 0.2 mV from where
+  the third strobe finds them.
+
+Under signoff every ngspice run reads signoff's start-up file, which selects `ngbehavior=hsa`;
+the benches' own ngspice processes inherit it. Three pairs of the search deck side by side took
+63 to 67 s with that file and 54 to 58 s without it (transient load 37 to 42 s against 30 to
+31 s, loading 1.3 s against 6.6 s), with the same thresholds. The project runs every bench as
+signoff sets it up and leaves the start-up file as it is.
+
+Fewer devices a cycle is the lever left. The two halves of the reference switches and their
+dummies that pass nothing (the NMOS on VREFP, the PMOS on VREFN) are 32 of the string's 288
+devices; the latches have 256.
+
 ## CI run (R9)
 
     env -i PATH=... PDK_ROOT=... PDK=... PYTHON_EXE=... FLOW_HOME=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
