@@ -220,6 +220,100 @@ Every block works at the three crossings and every figure is inside its row's li
 runs of the taps bench with the phase generator from before the drivers were matched (and the
 double-tail comparator) gave tap_error_mv of 3.63, 2.05 and 1.91, ff_low over the 3 mV limit.
 
+## Phase generator leakage at ff_hot
+
+At ff_hot a pfet_01v8 at L = 0.15 um leaks about 24 nA per um of width when off, and at
+L = 0.18 um about 0.7 nA/um; the nfet_01v8 leaks 0.02 nA/um, so the phase generator's static
+current was almost all off PMOS. Commit 6cdd134 makes every PMOS that is off through a quiet
+phase 0.18 um long. The driver PMOS of the four phase lines and of STROBE are also 1.2 times
+wider, which keeps their rise times within 4 % of the L = 0.15 drivers at every corner. No
+device was added, and no NMOS changed.
+
+The split is a scratch deck outside the repository: the phase generator's bench at ff_hot with
+a 0 V source on the rail terminal of every device, currents averaged over 34 to 47 us (PH1)
+and 49 to 62 us (PH2). Its totals equal the VDDPG currents of the whole quantizer's split power
+deck at 3067b5c (386 and 292 nA, extracted string, with each block on its own supply). Currents
+are in nA, and each row names the PMOS that are off:
+
+| stage | PH1, 3067b5c | PH2, 3067b5c | PH1, 6cdd134 | PH2, 6cdd134 |
+|---|---|---|---|---|
+| PH1 and PH1B output drivers (XOP2, XOP3) | 78.8 | 78.8 | 0.4 | 0.4 |
+| PH2 and PH2B output drivers (XOP5, XOP6) | 78.8 | 78.8 | 0.4 | 0.4 |
+| PH1B0 and PH2B0 inverters (XOP1, XOP4) | 46.8 | 46.8 | 0.5 | 0.5 |
+| STROBE output inverter (XSP4) | 46.8 | 46.8 | 0.5 | 0.5 |
+| P1D0 and P2D0 inverters (XOP7, XOP8) | 21.0 | 21.0 | 0.6 | 0.6 |
+| DONE delay output inverter (XEP5) | 21.0 | 0 | 0.6 | 0 |
+| request delay output inverter (XQP3) | 21.0 | 0 | 0.6 | 0 |
+| clock inverter (XCP1) | 21.0 | 0 | 0.6 | 0 |
+| STROBE NOR (XSP2 in PH1, XSP1 in PH2) | 21.0 | 9.9 | 0.6 | 0.4 |
+| DONE latch, EB side (XFP2) | 21.0 | 0 | 0.6 | 0 |
+| four starved delays | 7.3 | 7.7 | 1.2 | 1.5 |
+| other gates | 1.3 | 2.3 | 1.3 | 2.0 |
+| total | 385.8 | 292.1 | 7.9 | 6.3 |
+
+The phase generator's bench, before and after:
+
+    signoff sim signoff/quantizer.toml phasegen --corner C
+
+| figure | corner | 3067b5c | 6cdd134 |
+|---|---|---|---|
+| strobe_margin_ns | tt, ss_cold, ss_hot, ff_hot | 22.25, 39.01, 43.05, 16.13 | 23.95, 41.52, 45.42, 17.54 |
+| t_nov_fall_ns | tt, ss_cold, ss_hot, ff_hot | 31.25, 83.82, 77.96, 14.71 | 30.55, 83.26, 76.91, 13.98 |
+| t_nov_rise_ns | tt, ss_cold, ss_hot, ff_hot | 31.22, 83.83, 78.00, 14.75 | 30.52, 83.28, 76.93, 13.96 |
+| ph1_width_us | tt, ss_cold, ss_hot, ff_hot | 15.618, 15.660, 15.646, 15.604 | 15.616, 15.657, 15.644, 15.602 |
+| phasegen_nw (bench's own loads) | tt, ss_cold, ss_hot, ff_hot | 187.7, 133.8, 148.1, 958.8 | 180.1, 133.8, 141.6, 293.0 |
+
+Edges of the phase lines in a scratch copy of the same bench (300 fF loads, 0.5 ns step
+limit), in ps. The rise is 10 to 90 % on the four phase lines. The
+skew is the complement's 50 % crossing less the phase's, at the phase's rise (switch on) and
+at its fall (switch off).
+
+| corner | rise, 3067b5c | rise, 6cdd134 | skew on, 3067b5c | skew on, 6cdd134 | skew off, 3067b5c | skew off, 6cdd134 |
+|---|---|---|---|---|---|---|
+| tt | 1050 to 1070 | 1060 | -120 | -110 | +70 | +80 to +90 |
+| ss_cold | 1480 to 1490 | 1500 to 1520 | -250 | -250 to -260 | +140 to +150 | +180 to +190 |
+| ss_hot | 1370 to 1380 | 1400 to 1410 | -150 to -160 | -170 | +50 to +60 | +80 to +90 |
+| ff_hot | 870 to 880 | 840 to 850 | -60 | -40 to -50 | +40 to +50 | +40 |
+
+Whole-quantizer benches, extracted string, before (3067b5c) and after (6cdd134):
+
+    signoff sim signoff/quantizer.toml power --corner C --samples 0
+    signoff sim signoff/quantizer.toml search --corner C --samples 0
+    signoff sim signoff/quantizer.toml taps --corner ff_hot --samples 0
+    signoff sim signoff/quantizer.toml startup --corner C --samples 0
+
+| figure | corner | 3067b5c | 6cdd134 |
+|---|---|---|---|
+| power_uw (references, VDD, VDDPG) | tt | 0.426 (0.032, 0.178, 0.216) | 0.419 (0.032, 0.178, 0.209) |
+| power_uw (references, VDD, VDDPG) | ff_hot | 2.112 (0.029, 1.105, 0.978) | 1.445 (0.029, 1.105, 0.310) |
+| thresholds 1 to 8, mV | ss_cold | -523.75 -372.75 -222.75 -74.25 +73.75 +222.25 +372.75 +522.75 | -523.25 -372.25 -222.25 -74.25 +73.75 +222.25 +372.25 +522.25 |
+| threshold_error_mv | ss_cold | 2.75 | 2.75 |
+| thresholds 1 to 8, mV | ff_hot | -528.75 -378.25 -227.25 -76.25 +75.75 +227.25 +377.75 +526.75 | -528.25 -377.25 -226.25 -76.25 +75.75 +226.25 +376.25 +526.25 |
+| threshold_error_mv | ff_hot | 3.75 | 3.25 |
+| tap_error_mv | ff_hot | 1.68 (CI run at 8b295dc, same circuits) | 1.67 |
+| startup_cycles | ss_cold | 3 | 18 (missed, limit 16) |
+| startup_cycles | ff_hot | 3 (CI run at 8b295dc, same circuits) | 3 |
+
+Start-up at ss_cold fails on 6cdd134 (doc/design_notes.md, Phase generator). At ss_cold every threshold is within 0.5 mV of before. At ff_hot thresholds 2, 3, 6 and 7 moved
+inward by 1.0 to 1.5 mV, which is more than the 0.5 mV aimed at (doc/design_notes.md, Phase
+generator). The VDDPG power at tt fell by 7 nW: the wider driver gates cost less than the
+leakage saved at 1.8 V.
+
+Searches at ff_hot on variants of 6cdd134 (`signoff sim`, scratch copies of the project), as
+the same thresholds:
+
+| variant | thresholds 1 to 8, mV |
+|---|---|
+| 6cdd134 with the STROBE driver as at 3067b5c | -526.75 -376.25 -226.25 -76.25 +75.25 +226.25 +376.25 +526.25 |
+| 6cdd134 with every driver PMOS as at 3067b5c (logic and delays alone changed) | -528.25 -377.75 -227.25 -76.25 +75.75 +227.25 +377.25 +526.25 |
+| driver PMOS at L = 0.17 and their old widths (same on-current at ff_hot) | -527.75 -377.75 -227.25 -76.25 +75.75 +227.25 +377.25 +525.75 |
+
+The last variant gave -523.75 -372.75 -222.75 -74.25 +73.75 +222.25 +371.75 +521.75 at ss_cold.
+
+Start-up at ss_cold on parts of the change (`signoff sim`, scratch copies of the project):
+3 cycles with the logic and delay PMOS of 6cdd134 alone (driver and STROBE PMOS as at 3067b5c),
+3 cycles with its driver and STROBE PMOS alone, and 18 cycles with 6cdd134 less the longer XFP2.
+
 ## Run cost (R9)
 
 A search run (about 18.6 cycles of the whole string, eight comparators and the phase generator)
