@@ -22,27 +22,22 @@ Failures met while designing, with their cause and fix.
 - **`{vdd}` inside a .control block is the node vector, not the parameter.** ngspice read
   `{vdd}/2` as the waveform of node vdd. Control blocks now measure the supply with a
   `meas` and use that value.
-- **Lengthening the top device of a series pull-up left its leakage.** In the STROBE NOR and
-  on the EB side of the DONE latch the first attempt lengthened the PMOS next to VDD (XSP1,
+- **Lengthening the logic PMOS as well made start-up fail at ss_cold.** A first version made
+  every PMOS that is off through a quiet phase 0.18 um long: the logic and delay stages and the
+  drivers. Its start-up bench at ss_cold read 18 cycles (limit 16, 3 before). From the second
+  cycle on, every other strobe ended about 24 ns after CLK rose, with DONE still low and the
+  DONE latch's E already set, so no comparator decided and the latches kept a wrong word
+  (11100110 against 11111000). The logic and delay PMOS alone, or the drivers alone, each gave 3
+  cycles, and XFP2 back at 0.15 um did not help. The same version moved thresholds 2, 3, 6 and 7
+  at ff_hot inward by 1.0 to 1.5 mV. The cause of the race in the DONE latch was not found.
+  Only the drivers changed in the end: their PMOS carry about 270 of the 386 nA, and with them
+  alone start-up at ss_cold takes 3 cycles and every ff_hot threshold stays within 0.5 mV. The
+  logic and delay PMOS leak about 110 nA in PH1 and 20 nA in PH2 at ff_hot, and stay as they
+  were until the race is understood.
+- **Lengthening the top device of a series pull-up left its leakage.** In the first version the
+  STROBE NOR and the EB side of the DONE latch had the PMOS next to VDD lengthened (XSP1,
   XFP1), and each stage still leaked 21 nA in PH1 at ff_hot. There the upper device is on and
-  the lower one (XSP2, gate ED, and XFP2, gate E) is the one off, which sets the current. The
-  lower devices are now 0.18 um long as well, and XFP1 is back at 0.15 um.
-- **Wider driver PMOS moved the ff_hot thresholds.** With the phase-line and STROBE driver PMOS
-  at L = 0.18 um and 1.2 times wider (6cdd134), the ff_hot search found thresholds 2, 3, 6 and 7
-  1.0 to 1.5 mV further inward than before, while every ss_cold threshold stayed within 0.5 mV.
-  In on-current the drivers are about 12 % stronger than before at ff_hot and 4 to 9 % weaker at
-  the other corners, which most likely changes the charge that the switches inject. Neither
-  the STROBE driver at its old size nor L = 0.17 um at the old widths (equal on-current at
-  ff_hot) kept both corners within 0.5 mV (doc/records.md, Phase generator leakage at ff_hot).
-  Not fixed: the thresholds moved toward their ideal values, and threshold_error at ff_hot fell
-  from 3.75 to 3.25 mV.
-- **Start-up at ss_cold failed with the longer PMOS.** On 6cdd134 the start-up bench at ss_cold
-  reads 18 cycles (limit 16; 3 before). From the second cycle on, every other strobe ends about
-  24 ns after CLK rises, with DONE still low and the DONE latch's E already set, so no
-  comparator decides and the latches keep a wrong word (11100110 against 11111000). The logic
-  and delay PMOS alone, or the driver and STROBE PMOS alone, each give 3 cycles, and restoring
-  XFP2 to L = 0.15 um does not help. The DONE latch appears to be set without DONE in a race
-  at the rise of CLK that only the combined change exposes. Not fixed.
+  the lower one (XSP2, gate ED, and XFP2, gate E) is the one off, which sets the current.
 
 ## Capacitor string
 

@@ -138,6 +138,25 @@ PH2 and PH2B) and 30 fF of estimated wire each, the phase lines take about 0.08 
 schematic; the drawn lines add about 280 fF of wiring each, which accounts for most of the
 0.16 uW that the extracted string adds.
 
+## Static current at ff_hot, by block (H3)
+
+The power bench's deck at ff_hot with each block on a supply of its own (the string's wells,
+the comparators, the latches and the phase generator), extracted string, circuits of 3067b5c,
+run as plain `ngspice -b`. Average currents over a quiet window of each phase in the ninth
+cycle (PH1 268.6 to 280.0 us, PH2 253.5 to 264.5 us):
+
+| supply | ff_hot, PH1 | ff_hot, PH2 | tt models, 27 C, 1.98 V, either phase |
+|---|---|---|---|
+| eight latches | 450 nA | 450 nA | 7.4 nA |
+| eight comparators | 6.5 nA | 6.5 nA | 0.4 nA |
+| string (switch wells) | 0.34 nA | 0.34 nA | 0.31 nA |
+| phase generator | 386 nA | 292 nA | 5.0 and 3.4 nA |
+| VREFP, VREFN, VCM | under 0.1 nA | under 0.1 nA | under 0.1 nA |
+
+The same deck gave 2.11 uW in all at ff_hot, as the bench does. About 1.6 uW of it is the
+latches' and the phase generator's leakage; each latch holds 56 nA in either state. At tt the
+static current is under 0.02 uW, so the power row at tt is all charge.
+
 ## Taps at ss_cold (R3)
 
     signoff sim signoff/quantizer.toml taps --corner ss_cold
@@ -224,10 +243,32 @@ double-tail comparator) gave tap_error_mv of 3.63, 2.05 and 1.91, ff_low over th
 
 At ff_hot a pfet_01v8 at L = 0.15 um leaks about 24 nA per um of width when off, and at
 L = 0.18 um about 0.7 nA/um; the nfet_01v8 leaks 0.02 nA/um, so the phase generator's static
-current was almost all off PMOS. Commit 6cdd134 makes every PMOS that is off through a quiet
-phase 0.18 um long. The driver PMOS of the four phase lines and of STROBE are also 1.2 times
-wider, which keeps their rise times within 4 % of the L = 0.15 drivers at every corner. No
-device was added, and no NMOS changed.
+current was almost all off PMOS. In use: the driver PMOS of the four phase lines, their first
+stages and STROBE (XOP1 to XOP8, XSP4) are 0.18 um long and 1.2 times wider, which keeps their
+rise times within 4 % of the L = 0.15 drivers at every corner. No device was added, and no
+NMOS changed. A first version, 6cdd134 (built in a separate clone, not on main), also made the
+logic and delay PMOS 0.18 um long; its start-up at ss_cold failed (doc/design_notes.md, Phase
+generator). Its tables follow the one for the version in use.
+
+The version in use, against 3067b5c, extracted string (`signoff sim
+signoff/quantizer.toml BENCH --corner C --samples 0`, the latches as at 3067b5c):
+
+| figure | corner | 3067b5c | drivers at L = 0.18 |
+|---|---|---|---|
+| strobe_margin_ns, t_nov_fall_ns, t_nov_rise_ns, ph1_width_us | tt | 22.25, 31.25, 31.22, 15.618 | 22.37, 31.29, 31.27, 15.619 |
+| the same | ss_cold | 39.01, 83.82, 83.83, 15.660 | 39.24, 84.03, 83.93, 15.66 |
+| the same | ss_hot | 43.05, 77.96, 78.00, 15.646 | 43.23, 78.20, 78.13, 15.646 |
+| the same | ff_hot | 16.13, 14.71, 14.75, 15.604 | 16.21, 14.73, 14.71, 15.603 |
+| power_uw (references, VDD, VDDPG) | tt | 0.426 (0.032, 0.178, 0.216) | 0.424 (0.032, 0.178, 0.214) |
+| power_uw (references, VDD, VDDPG) | ff_hot | 2.112 (0.029, 1.105, 0.978) | 1.584 (0.029, 1.105, 0.450) |
+| thresholds 1 to 8, mV | ss_cold | -523.75 -372.75 -222.75 -74.25 +73.75 +222.25 +372.75 +522.75 | -524.25 -373.25 -222.75 -74.75 +73.75 +222.75 +372.75 +523.25 |
+| thresholds 1 to 8, mV | ff_hot | -528.75 -378.25 -227.25 -76.25 +75.75 +227.25 +377.75 +526.75 | -528.25 -378.25 -227.75 -76.75 +75.75 +227.25 +377.75 +526.25 |
+| tap_error_mv | ff_hot | 1.68 (CI at 8b295dc, same circuits) | 1.66 |
+| startup_cycles | ss_cold, ff_hot | 3, 3 | 3, 3 |
+
+Every threshold moved by 0.5 mV at most, the search's resolution being 0.25 mV. The PMOS of the
+logic and delay stages still leak about 110 nA in PH1 and 20 nA in PH2 at ff_hot (the split
+below, less the drivers' rows).
 
 The split is a scratch deck outside the repository: the phase generator's bench at ff_hot with
 a 0 V source on the rail terminal of every device, currents averaged over 34 to 47 us (PH1)
