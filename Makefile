@@ -5,8 +5,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 RAMP_DIR := build/signoff/quantizer.sim.ramp/spec/ramp/tt
 ENCODER_VVP := build/encoder/encoder.vvp
+INPUT_RANGE_DIR := build/input_range
 
-.PHONY: demo check test signoff datasheet encoder csref layout layout-image clean
+.PHONY: demo check test signoff datasheet encoder csref layout layout-image clean input-range
 
 $(PYTHON): requirements.txt
 	python3 -m venv .venv
@@ -42,6 +43,16 @@ signoff: $(PYTHON) layout encoder
 	done; exit $$status
 
 check: test signoff
+
+# THRESHOLD ERROR WITH THE INPUT'S COMMON MODE 10 MV OFF VCM
+# 30 mismatch samples at ss_cold for each side, two simulations at a time, about an hour of
+# CPU. Outside CI: no row reads these benches.
+input-range: $(PYTHON) layout
+	@echo "60 searches with mismatch at ss_cold, two at a time; about 30 minutes."
+	signoff sim signoff/quantizer.toml input_low input_high --corner ss_cold --samples 30 \
+		-j 2 --out $(INPUT_RANGE_DIR)
+	$(PYTHON) -m measure.input --range $(INPUT_RANGE_DIR)/spec/input_low \
+		$(INPUT_RANGE_DIR)/spec/input_high
 
 # TABLES AND PLOTS OF doc/datasheet.md FROM THE WHOLE RUN IN build/signoff
 datasheet: $(PYTHON)

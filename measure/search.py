@@ -205,6 +205,42 @@ def stiff_deck_text(template, header, netlist):
     return "\n".join(lines) + "\n"
 
 
+# INPUT COMMON MODE AND SOURCE
+
+SLICE_INPUT_SOURCE = re.compile(r"^(Bs[pn](\d+) S[PN]\2 0 V = \{vcm) ([+-] theta\2/2\})")
+SLICE_INPUT_CAPACITOR = re.compile(r"^(Cin(\d+)[pn] IN[PN]\2 0) \S+$")
+
+
+def input_deck_text(template, header, netlist, common_mode_mv=0.0, input_farads=None,
+                    extra_saves=()):
+    """The search deck with every input source moved off VCM, or another source capacitance.
+
+    common_mode_mv moves the common mode of each slice's two input sources alone; the string
+    keeps its VCM. input_farads replaces each slice's share of the source capacitance, per side.
+    """
+    text = deck_text(template, header, netlist, extra_saves)
+    shift = f"{1e-3 * abs(common_mode_mv):.9g}"
+    sign = "-" if common_mode_mv < 0 else "+"
+    lines, sources, capacitors = [], 0, 0
+    for number, line in enumerate(text.splitlines()):
+        if number == 0:
+            line = (f"* Threshold search with the input common mode at VCM "
+                    f"{common_mode_mv:+g} mV and {input_farads or 'the share of 0.5 pF'} a side")
+        elif SLICE_INPUT_SOURCE.match(line):
+            if common_mode_mv:
+                line = SLICE_INPUT_SOURCE.sub(rf"\1 {sign} {shift} \3", line)
+            sources += 1
+        elif SLICE_INPUT_CAPACITOR.match(line):
+            if input_farads:
+                line = SLICE_INPUT_CAPACITOR.sub(rf"\1 {input_farads}", line)
+            capacitors += 1
+        lines.append(line)
+    if (sources, capacitors) != (2 * COUNT, 2 * COUNT):
+        raise ValueError(f"search template does not hold {COUNT} slices with their own input "
+                         "sources and capacitors")
+    return "\n".join(lines) + "\n"
+
+
 # RUN CHECKS
 
 def check_log(text):
@@ -403,7 +439,8 @@ def evaluate_shared(vectors, k):
 
 # RUN
 
-def start(directory, shared=None, stiff=False, extra_saves=()):
+def start(directory, shared=None, stiff=False, extra_saves=(), common_mode_mv=0.0,
+          input_farads=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     for name in (DECK, RAW, LOG):
@@ -412,6 +449,9 @@ def start(directory, shared=None, stiff=False, extra_saves=()):
         text = shared_deck_text(TEMPLATE.read_text(), header, netlist, shared)
     elif stiff:
         text = stiff_deck_text(TEMPLATE.read_text(), header, netlist)
+    elif common_mode_mv or input_farads:
+        text = input_deck_text(TEMPLATE.read_text(), header, netlist, common_mode_mv,
+                               input_farads, extra_saves)
     else:
         text = deck_text(TEMPLATE.read_text(), header, netlist, extra_saves)
     (directory / DECK).write_text(text)
@@ -429,8 +469,8 @@ def finish(directory, process):
     return rawfile.read(directory / RAW)
 
 
-def run(directory, shared=None):
-    return finish(directory, start(directory, shared))
+def run(directory, shared=None, common_mode_mv=0.0):
+    return finish(directory, start(directory, shared, common_mode_mv=common_mode_mv))
 
 
 def main_shared(directory, k):
@@ -508,14 +548,20 @@ def main(arguments=()):
                         choices=range(1, COUNT + 1),
                         help="search with the one-eighth share, then each K on the shared "
                              "input, and print the worst shift between the two")
+    parser.add_argument("--common-mode", type=float, default=0.0, metavar="MV",
+                        help="move the input's common mode MV off VCM; the string keeps VCM")
     options = parser.parse_args(arguments)
+    if options.common_mode and (options.shared or options.compare):
+        parser.error("--common-mode applies to the one-eighth-share search alone")
     directory = Path(os.environ["SIGNOFF_DIR"])
     if options.shared:
         return main_shared(directory, options.shared)
     if options.compare:
         return main_compare(directory, options.compare)
 
-    raw = run(directory)
+    if options.common_mode:
+        print(f"input common mode at VCM {options.common_mode:+g} mV")
+    raw = run(directory, common_mode_mv=options.common_mode)
     thresholds, saturated, failures = evaluate(raw.vectors)
     if failures:
         for k, value in enumerate(thresholds, start=1):
