@@ -52,6 +52,12 @@ agreement at tt alone, which the model fault aims at, is 3 mV (limit 8 mV, met);
 (every corner, worst shown) STROBE falls 16.13 ns before PH2 ends (limit 10 ns), the
 non-overlap times are 14.71 and 14.75 ns (limit 10 ns) and PH1 lasts 15.60 us (limit 1 us).
 
+The input_sqnr row is newer than that run. It takes the model's SQNR with the thresholds
+searched at the input's common mode VCM - 25 mV and VCM + 25 mV and with a 5 pF source a side
+(limit 85 dB at ss_cold). `signoff sim` gives 88.93 dB at 14bf507, the low common mode being the
+worst, and the thresholds at +-375 and +-525 mV move about 2 mV per mV of common mode
+(doc/records.md).
+
 The specification's stretch rows gate nothing: threshold error within 30 mV is met (16.25 mV), and
 power under 0.2 uW is missed (0.426 uW).
 
@@ -95,6 +101,10 @@ Python, which has klayout.db):
   signoff/.
 
 Both first build the encoder's RTL into build/encoder (`make encoder`), which the ramp loads.
+
+`make input-range` runs the search with mismatch, 30 samples at ss_cold, with the input's common
+mode at VCM - 10 mV and at VCM + 10 mV, and prints each sample's threshold error. It takes about
+an hour of CPU, two simulations at a time, and is not part of CI.
 
 CI runs `.ci/run`, which calls `make check`, prints signoff/pending, its wall time with the
 number of cores it had, and the CPU minutes of everything it ran. It must fit a design machine

@@ -513,6 +513,49 @@ and 8; at ss_cold both read 5.50 mV, as the shared8 bench it replaces did.
 The search at ss_cold with two mismatch samples on 1ac78aa gave sqnr_db 91.04 and 90.34 (the
 row's limit is 85 dB), with the corner's noise estimate of 0.329 mV rms, in 66 s.
 
+## Input common mode and source (G1, G6)
+
+    signoff sim signoff/quantizer.toml input --corner CORNER --samples 0 --out build/in_CORNER
+
+At commit 14bf507 (extracted string). The bench runs the search with the one-eighth share four
+times side by side: as specified, with the input's two sources 25 mV below and above VCM (the
+string's VCM unchanged), and with 625 fF a side in place of 62.5 fF (a 5 pF source). Thresholds
+at ss_cold, the corner of the row, in mV:
+
+| comparator | nominal | VCM - 25 mV | VCM + 25 mV | 5 pF source | mV per mV of common mode |
+|---|---|---|---|---|---|
+| 1 | -523.75 | -576.25 | -471.25 | -503.25 | +2.10 |
+| 2 | -372.75 | -426.25 | -319.25 | -350.75 | +2.14 |
+| 3 | -222.75 | -272.75 | -178.75 | -202.75 | +1.88 |
+| 4 | -74.25 | -92.75 | -59.75 | -67.25 | +0.66 |
+| 5 | 73.75 | 92.25 | 59.25 | 66.75 | -0.66 |
+| 6 | 222.25 | 272.25 | 178.25 | 202.75 | -1.88 |
+| 7 | 372.75 | 426.25 | 318.25 | 350.75 | -2.16 |
+| 8 | 522.75 | 574.25 | 470.25 | 502.25 | -2.08 |
+
+Every threshold moves away from zero as the common mode falls and toward it as the common mode
+rises, so the common mode acts as a gain error of the quantizer, about 10 % at the outer
+thresholds for 25 mV. The 5 pF source pulls every threshold in. The other corners:
+
+| corner | slope at theta 1, 4, 5, 8 (mV/mV) | worst shift, VCM - 25, VCM + 25, 5 pF (mV) | SQNR nominal, VCM - 25, VCM + 25, 5 pF (dB) | sqnr_worst_db | noise (mV rms) | CPU s |
+|---|---|---|---|---|---|---|
+| ss_cold | +2.10, +0.66, -0.66, -2.08 | 53.50, 54.50, 22.00 | 90.89, 88.93, 91.75, 90.63 | 88.93 | 0.329 | 263 |
+| tt | +2.14, +0.48, -0.47, -2.15 | 55.00, 54.50, 29.50 | 90.78, 89.78, 91.98, 91.06 | 89.78 | 0.194 | 236 |
+| ff_hot | +2.17, +0.35, -0.35, -2.17 | 54.00, 54.50, 41.50 | 90.47, 89.34, 91.83, 91.57 | 89.34 | 0.199 | 224 |
+| ss_hot | +2.12, +0.55, -0.54, -2.12 | 54.00, 54.00, 23.00 | 90.82, 89.51, 92.10, 90.86 | 89.51 | 0.243 | 245 |
+
+The row input_sqnr (85 dB or more at ss_cold) is met with 88.93 dB; at every corner the
+common mode 25 mV low gives the worst SQNR. The farthest threshold from its ideal value is
+theta1 at ff_hot with the common mode low (-582.75 mV, 57.75 mV out), so 25 mV leaves about 6 mV
+of the search's +-64 mV span at every corner, the slow ones included. At tt the search agrees
+with the whole quantizer's ramps of the design review (G1, G6): -2.15 against -2.1 mV per mV at
+theta8 and -0.47 at theta5, and theta8 at 493.75 against 495 mV with the 5 pF source.
+
+CPU s is the user and system time of the whole `signoff sim` command under /usr/bin/time -v
+(netlisting, the four searches side by side and the noise estimate), with other work on the
+machine; each run took 60 to 75 s of wall time on 8 cores. In CI the row adds one such run at
+ss_cold, about 4.4 CPU-minutes.
+
 ## CI time budget (G3, H4)
 
     python3 scripts/run_cost.py build/signoff/quantizer    # after a whole run; one line a bench
