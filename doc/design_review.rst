@@ -325,7 +325,9 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - Risks threshold error for a loop filter whose common mode sits off VCM.
      - Measured and bounded, not removed: a search at VCM +- 25 mV with the model's SQNR as a
        project row, and the common-mode range in the datasheet.
-     - Not yet covered: no bench moves the input's common mode.
+     - The ``input`` bench (searches at VCM - 25 and + 25 mV) and the ``input_sqnr`` row at
+       ss_cold, 88.93 dB at 14bf507 (``doc/records.md``). The datasheet's range is not yet
+       stated.
    * - G2
      - Power on the drawn string: 0.426 uW at tt, 0.331 uW at ss_cold, 2.11 uW at ff_hot, where
        about 1.6 uW is static current.
@@ -360,7 +362,7 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - tt, source of 20 kOhm and 5 pF a side: theta8 at 495 mV against 527 mV.
      - Risks threshold error with a stiffer loop-filter output.
      - Measured and guarded with G1's bench.
-     - Not yet covered.
+     - The ``input`` bench's search with 625 fF a side, inside ``input_sqnr``.
    * - H1
      - Comparator 8 at ss_cold with its pairs on their own tails: beyond about 225 mV a pair is
        fully steered, so +-375 and +-525 mV follow the tails' mismatch.
@@ -372,7 +374,7 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - With one shared tail no sizing holds theta8 within 10 mV at VCM + 30 mV.
      - Medium.
      - The common-mode row is the model's SQNR with thresholds searched at VCM +- 25 mV.
-     - Not yet covered, as G1.
+     - ``input_sqnr``, as G1.
    * - H3
      - ff_hot: the phase generator draws 0.98 uW against about 0.26 uW of charge; the static
        part on VDD sits in the latches' off width.
@@ -390,4 +392,5 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - Low.
      - A common-mode line of +-10 mV, random sigma cut to 4.6 mV, and the range measured by a
        recorded run with mismatch at VCM +- 10 mV.
-     - Not yet covered.
+     - ``make input-range``, recorded at 66ab2b6: 34.75 and 35.75 mV worst of 30 samples at
+       ss_cold at VCM - 10 and + 10 mV (``doc/records.md``).

@@ -556,6 +556,26 @@ CPU s is the user and system time of the whole `signoff sim` command under /usr/
 machine; each run took 60 to 75 s of wall time on 8 cores. In CI the row adds one such run at
 ss_cold, about 4.4 CPU-minutes.
 
+## Threshold error with the input's common mode off VCM (H5)
+
+    make input-range    # signoff sim signoff/quantizer.toml input_low input_high --corner ss_cold --samples 30 -j 2
+
+At commit 66ab2b6 (extracted string; the benches are those of 14bf507). The search with
+mismatch, the same 30 seeds as the search bench, at ss_cold, with the input's two sources 10 mV
+below and 10 mV above VCM:
+
+| common mode | threshold_error_mv, worst of 30 | median | sqnr_db (model), worst and best | every sample within 45 mV |
+|---|---|---|---|---|
+| VCM - 10 mV | 34.75 (sample 3) | 25.25 | 89.74, 90.98 | yes |
+| VCM + 10 mV | 35.75 (sample 3) | 30.50 | 90.15, 91.69 | yes |
+
+With the common mode at VCM the same seeds give 16.25 mV (CI at 8b295dc), so 10 mV of common
+mode costs about 19 mV of the 45 mV, the outer thresholds' 2 mV per mV. The budget's
+common-mode line is 10 mV of threshold, for 5 mV of loop-filter error; at 10 mV the worst
+sample still leaves 9.25 mV. Each threshold's sigma over the samples is 4.1 to 6.6 mV. Every
+search ended inside its span and passed its check strobes. The run took 31 minutes of wall time
+and 61 CPU-minutes, two simulations at a time; `make input-range` printed each sample's figure.
+
 ## CI time budget (G3, H4)
 
     python3 scripts/run_cost.py build/signoff/quantizer    # after a whole run; one line a bench
