@@ -3,6 +3,8 @@
 Four searches on the one-eighth share run side by side, one core each: the input as specified,
 its common mode COMMON_MODE_MV below and above VCM, and a 5 pF source a side. The model's
 modulator then gives the SQNR of each set of thresholds with the corner's comparator noise.
+A fifth search, beside them, finds threshold SHARED_K with all eight comparators on one input,
+against the nominal search's.
 """
 
 import argparse
@@ -28,6 +30,8 @@ CONDITIONS = {
 }
 LABELS = {"nominal": "nominal", "common_mode_low": f"VCM-{COMMON_MODE_MV:g}",
           "common_mode_high": f"VCM+{COMMON_MODE_MV:g}", "source_5pf": "5 pF"}
+SHARED_K = 5  # as the project's shared-input row
+SHARED = f"shared{SHARED_K}"
 
 
 # ARITHMETIC
@@ -57,24 +61,36 @@ def slopes(low, high, low_mv, high_mv):
 # SEARCHES
 
 def run_searches(folder):
-    """Thresholds (mV) of every condition; any failed, stopped or saturated search raises."""
+    """Thresholds (mV) of every condition, and threshold SHARED_K on the shared input.
+
+    Failed check strobes and thresholds at the span's edge are returned as problems; a run
+    that stops or fails raises.
+    """
     started = {}
     try:
         for name, arguments in CONDITIONS.items():
             (folder / name).mkdir(parents=True, exist_ok=True)
             started[name] = search.start(folder / name, **arguments)
+        (folder / SHARED).mkdir(parents=True, exist_ok=True)
+        started[SHARED] = search.start(folder / SHARED, shared=SHARED_K)
 
         found, problems = {}, []
         for name, process in started.items():
             try:
                 raw = search.finish(folder / name, process)
-                thresholds, saturated, failures = search.evaluate(raw.vectors)
+                if name == SHARED:
+                    threshold, edge, failure, _ = search.evaluate_shared(raw.vectors, SHARED_K)
+                    thresholds, saturated = [threshold], [edge]
+                    failures = [failure] if failure else []
+                else:
+                    thresholds, saturated, failures = search.evaluate(raw.vectors)
             except (RuntimeError, ValueError, KeyError, OSError) as error:
                 raise RuntimeError(f"{name}: {error}") from None
+            numbers = [SHARED_K] if name == SHARED else range(1, COUNT + 1)
             problems += [f"{name}: {failure}" for failure in failures]
             problems += [f"{name}: comparator {k} reached the edge of the "
                          f"+-{search.SPAN_MV:.0f} mV search"
-                         for k, edge in enumerate(saturated, start=1) if edge]
+                         for k, edge in zip(numbers, saturated) if edge]
             found[name] = [None if edge else value
                            for value, edge in zip(thresholds, saturated)]
     finally:
@@ -85,7 +101,7 @@ def run_searches(folder):
 
 
 def print_table(found):
-    names = list(CONDITIONS)
+    names = list(CONDITIONS)  # the shared search has one threshold and is printed apart
     print("comparator  " + "  ".join(f"{LABELS[name]:>9}" for name in names) + "  (mV)")
     for index in range(COUNT):
         cells = ["     edge" if found[name][index] is None else f"{found[name][index]:9.2f}"
@@ -130,6 +146,11 @@ def main():
     worst = min(sqnr, key=sqnr.get)
     print(f"sqnr_worst_db = {sqnr[worst]:.2f}")
     print(f"worst SQNR {LABELS[worst]}")
+
+    # the shared input against the one-eighth share, for the project's shared-input row
+    eighth, shared = nominal[SHARED_K - 1], found[SHARED][0]
+    print(f"shared_threshold_{SHARED_K}_mv = {shared:.2f}")
+    print(f"shared_shift_{SHARED_K}_mv = {abs(shared - eighth):.2f}")
     return 0
 
 

@@ -120,10 +120,13 @@ def test_worst_shift_in_either_order():
 NOMINAL_MV = np.array([1.0, -2.0, 0.5, 3.0, -1.5, 2.0, -4.0, -1.0])
 SLOPE = np.array([2.0, 1.2, 0.6, 0.5, -0.5, -0.6, -1.2, -2.1])
 SOURCE_MV = np.array([4.0, 3.0, 1.0, 0.0, 0.0, -1.0, -3.0, -6.0])
+SHARED_SHIFT_MV = -1.5
 OFFSETS_MV = {"nominal": NOMINAL_MV,
               "common_mode_low": NOMINAL_MV - 25.0 * SLOPE,
               "common_mode_high": NOMINAL_MV + 25.0 * SLOPE,
-              "source_5pf": NOMINAL_MV + SOURCE_MV}
+              "source_5pf": NOMINAL_MV + SOURCE_MV,
+              "shared5": NOMINAL_MV + SHARED_SHIFT_MV * (np.arange(1, 9) == 5)}
+CONDITION_OFFSETS = {name: OFFSETS_MV[name] for name in input_bench.CONDITIONS}
 
 
 def fake_run(tmp_path, monkeypatch, offsets=None, status=0, raw=None, **faults):
@@ -158,7 +161,9 @@ def figures(text):
 def test_bench_runs_each_condition_in_its_own_folder(tmp_path, monkeypatch, capsys):
     decks = fake_run(tmp_path, monkeypatch)
     assert input_bench.main() == 0
-    assert set(decks) == set(input_bench.CONDITIONS)
+    assert set(decks) == set(input_bench.CONDITIONS) | {"shared5"}
+    assert decks["shared5"] == search.shared_deck_text(search.TEMPLATE.read_text(),
+                                                       "header.spice", "cells.spice", 5)
     assert "{vcm - 0.025 + theta8/2}" in decks["common_mode_low"]
     assert "{vcm + 0.025 + theta8/2}" in decks["common_mode_high"]
     assert "Cin5p INP5 0 625f\n" in decks["source_5pf"]
@@ -170,7 +175,7 @@ def test_bench_prints_thresholds_shifts_and_slopes(tmp_path, monkeypatch, capsys
     fake_run(tmp_path, monkeypatch)
     input_bench.main()
     values = figures(capsys.readouterr().out)
-    for name, offsets in OFFSETS_MV.items():
+    for name, offsets in CONDITION_OFFSETS.items():
         for k in range(1, 9):
             assert values[f"threshold_{k}_{name}_mv"] == pytest.approx(
                 THETA_MV[k - 1] + offsets[k - 1], abs=0.25)
@@ -182,6 +187,29 @@ def test_bench_prints_thresholds_shifts_and_slopes(tmp_path, monkeypatch, capsys
     assert values["worst_shift_common_mode_low_mv"] == pytest.approx(52.5, abs=0.5)
     assert values["worst_shift_source_5pf_mv"] == pytest.approx(6.0, abs=0.5)
     assert not [name for name in values if name.startswith("shift_") and "nominal" in name]
+
+
+@pytest.mark.parametrize("shift_mv", [-1.5, 2.25])
+def test_bench_prints_the_shared_input_shift_at_threshold_5(tmp_path, monkeypatch, capsys,
+                                                            shift_mv):
+    offsets = dict(OFFSETS_MV)
+    offsets["shared5"] = NOMINAL_MV + shift_mv * (np.arange(1, 9) == 5)
+    fake_run(tmp_path, monkeypatch, offsets)
+    input_bench.main()
+    values = figures(capsys.readouterr().out)
+    assert values["shared_threshold_5_mv"] == pytest.approx(
+        THETA_MV[4] + NOMINAL_MV[4] + shift_mv, abs=0.25)
+    assert values["shared_shift_5_mv"] == pytest.approx(abs(shift_mv), abs=0.5)
+    assert "sqnr_shared5_db" not in values
+
+
+def test_a_saturated_shared_search_fails_the_bench(tmp_path, monkeypatch, capsys):
+    offsets = dict(OFFSETS_MV)
+    offsets["shared5"] = NOMINAL_MV + np.array([0, 0, 0, 0, 70.0, 0, 0, 0])
+    fake_run(tmp_path, monkeypatch, offsets)
+    with pytest.raises(RuntimeError, match="shared5: comparator 5 reached the edge"):
+        input_bench.main()
+    assert " = " not in capsys.readouterr().out
 
 
 def test_bench_takes_the_worst_sqnr(tmp_path, monkeypatch, capsys):
