@@ -326,7 +326,7 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - Measured and bounded, not removed: a search at VCM +- 25 mV with the model's SQNR as a
        project row, and the common-mode range in the datasheet.
      - The ``input`` bench (searches at VCM - 25 and + 25 mV) and the ``input_sqnr`` row at
-       ss_cold, 88.93 dB at 14bf507 (``doc/records.md``). The datasheet's range is not yet
+       ss_cold, 88.93 dB at 14bf507 (1deed00 on main) (``doc/records.md``). The datasheet's range is not yet
        stated.
    * - G2
      - Power on the drawn string: 0.426 uW at tt, 0.331 uW at ss_cold, 2.11 uW at ff_hot, where
@@ -380,7 +380,9 @@ H5). Findings that the later power and input work takes up are marked as not yet
        part on VDD sits in the latches' off width.
      - Breaks a power row at ff_hot.
      - Split the static current by supply and block from a quiet PH1 window first.
-     - Not yet run.
+     - The split at 3067b5c put 450 nA in the latches and 386 nA in the phase generator. The
+       latches' off PMOS now have L = 0.25 um and draw 0.9 nA (4f061c2, 30a0e31 on main, ``doc/records.md``,
+       output latch leakage); the phase generator's share is open.
    * - H4
      - At 3.8 s a whole-quantizer cycle the rows cost about 200 CPU-minutes and 270 with the
        model fault; the levers named did not close a budget.
@@ -392,5 +394,5 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - Low.
      - A common-mode line of +-10 mV, random sigma cut to 4.6 mV, and the range measured by a
        recorded run with mismatch at VCM +- 10 mV.
-     - ``make input-range``, recorded at 66ab2b6: 34.75 and 35.75 mV worst of 30 samples at
+     - ``make input-range``, recorded at 66ab2b6 (ef135ef on main): 34.75 and 35.75 mV worst of 30 samples at
        ss_cold at VCM - 10 and + 10 mV (``doc/records.md``).

@@ -54,7 +54,7 @@ non-overlap times are 14.71 and 14.75 ns (limit 10 ns) and PH1 lasts 15.60 us (l
 
 The input_sqnr row is newer than that run. It takes the model's SQNR with the thresholds
 searched at the input's common mode VCM - 25 mV and VCM + 25 mV and with a 5 pF source a side
-(limit 85 dB at ss_cold). `signoff sim` gives 88.93 dB at 14bf507, the low common mode being the
+(limit 85 dB at ss_cold). `signoff sim` gives 88.93 dB at 14bf507 (1deed00 on main), the low common mode being the
 worst, and the thresholds at +-375 and +-525 mV move about 2 mV per mV of common mode
 (doc/records.md).
 

@@ -125,6 +125,16 @@ Failures met while designing, with their cause and fix.
   is now set only when S reads high and R reads low (and reset the other way), through
   inverters on both inputs and two NAND requests, so a common-mode rise read either way does
   nothing, and DEC is an OAI22 of the requests and the latch outputs.
+- **The latches leaked 450 nA at ff_hot.** Every device of the latch had L = 0.15 um. While a
+  decision is held (S = R = 0), the PMOS of the second inverters, the NAND latch's pull-ups and
+  the two DEC pull-ups gated by the requests are off with the supply across them. At ff, 70 C a
+  0.84/0.15 PMOS leaks 21 nA and a 0.42/0.15 one 2 nA, against under 0.03 nA for any NMOS, so
+  the eight latches drew 0.89 uW of the 2.11 uW at ff_hot. Those eight PMOS now have
+  L = 0.25 um, and the eight latches draw 0.9 nA. The DC sweeps made for the change also showed
+  that with S = R at the first inverters' trip point, the second inverters, of the same size,
+  sat at their own trip point, so each request gate had both inputs mid-rail and SETB fell to
+  0.77 V at ss_cold. The longer second-inverter PMOS put their trip point 70 to 130 mV below
+  the first ones', and SETB now stays above 90 % of the supply at every corner.
 
 ## Comparator
 
@@ -244,6 +254,12 @@ their failures shaped it.
   alone; xmu=0.40 moved thresholds by 1 to 2 mV. The ramp, start-up and search benches now
   run bypass with xmu=0.45. With chgtol=1e-16 the solver would have rejected the step, at
   four times the points.
+
+- **A threshold moved 1 mV with a change that should not move it.** After the output latch's
+  PMOS were lengthened, threshold 7 at ff_hot moved by 1.0 mV in the search. Without bypass
+  thresholds 6 and 7 moved the other way, and with reltol=1e-4 both designs gave the same
+  eight thresholds, so the move was the solver's scatter. A shift of one or two search steps
+  between two designs is read as the design's only after a finer-tolerance pair agrees.
 
 ## Threshold search
 

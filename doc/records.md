@@ -157,6 +157,107 @@ The same deck gave 2.11 uW in all at ff_hot, as the bench does. About 1.6 uW of 
 latches' and the phase generator's leakage; each latch holds 56 nA in either state. At tt the
 static current is under 0.02 uW, so the power row at tt is all charge.
 
+## Output latch leakage at ff_hot (H3)
+
+    signoff sim signoff/quantizer.toml BENCH --corner CORNER --samples 0
+
+Before is 3067b5c, after is 4f061c2 (a clone's commit, the same circuit as 30a0e31 on main), which gives L = 0.25 um to the eight PMOS of the latch that
+are off while a decision is held. All runs are on the extracted string. The split deck is the
+power bench's run.sp with the quantizer's VDD split into four supplies (VDDS for the string's
+switch wells, VDDC for the comparators, VDDL for the latches and VDDPG as before), each
+averaged over a quiet window of PH1 (268.6 to 280.0 us) and of PH2 (253.5 to 264.5 us), run with
+plain `ngspice -b`.
+
+Static current by supply at ff_hot (nA):
+
+| supply | PH1, before | PH1, after | PH2, before | PH2, after |
+|---|---|---|---|---|
+| VDDL, eight srlatch | 450.4 | 0.90 | 450.4 | 0.89 |
+| VDDC, eight cmp | 6.50 | 6.50 | 6.50 | 6.50 |
+| VDDS, string wells | 0.34 | 0.34 | 0.34 | 0.34 |
+| VDDPG, phase generator | 385.8 | 385.8 | 291.9 | 291.9 |
+
+At tt the latches drew 7.38 nA in the same windows before and 0.42 nA after.
+
+One latch with S = R = 0 from ideal sources (operating point, either state) drew 56.29 nA at
+ff_hot, of which 21 nA came from each of SJP and RJP (0.84/0.15), 9.9 nA from DP1 or DP3 and
+3.9 nA from the NAND latch's pull-ups; every NMOS leaked under 0.03 nA. After the change the
+latch draws 0.112 nA at ff_hot and 0.034 nA at tt.
+
+Power bench (uW):
+
+| corner | references | VDD (comparators, latches, wells) | phase generator | total |
+|---|---|---|---|---|
+| tt, before | 0.0319 | 0.1780 | 0.2164 | 0.4263 |
+| tt, after | 0.0321 | 0.1701 | 0.2166 | 0.4188 |
+| ff_hot, before | 0.0289 | 1.1046 | 0.9782 | 2.1117 |
+| ff_hot, after | 0.0290 | 0.2243 | 0.9783 | 1.2316 |
+
+At tt the VDD share fell by 7.9 nW, while the latches' leakage fell by 12.5 nW (6.96 nA at
+1.8 V), so by this bench the charge drawn a cycle grew by 4.7 nW, 3 % of the share. These
+averages of the supply current over 0.5 us steps scatter by more than that: the split deck,
+the same circuit with its supplies apart, averages 109.3 nA on VDD at tt where the bench gives
+98.9 nA. A scratch deck of one comparator and its latch at tt, strobed every 1 us with a
+0.1 ns step limit, gives the latch's charge a cycle as 61.9 fC before and 62.5 fC after when
+the latch flips every cycle, and 41.4 and 42.8 fC when it holds, against 364 fC for the
+comparator. Less the leakage over the cycle, the longer gates on SB, RB, SETB and RSTB add
+1.2 fC a cycle when the latch flips and 2.0 fC when it holds, 0.3 to 0.5 % of a slice.
+
+Comparator bench, decision time (us) at -525, -75, +75 and +525 mV and the worst; every latch
+flipped both ways:
+
+| corner | before | after |
+|---|---|---|
+| tt | 0.0180, 0.0185, 0.0184, 0.0179; 0.0185 | the same |
+| ss_cold | 0.0294, 0.0299, 0.0298, 0.0292; 0.0299 | the same |
+| ss_hot | 0.0291, 0.0296, 0.0295, 0.0289; 0.0296 | 0.0291, 0.0296, 0.0295, 0.0290; 0.0296 |
+| ff_hot | 0.0127, 0.0129, 0.0129, 0.0126; 0.0129 | the same |
+
+Search with no mismatch, thresholds in mV, comparators 1 to 8:
+
+| corner | before | after | threshold_error_mv | sqnr_db |
+|---|---|---|---|---|
+| ss_cold | -523.75 -372.75 -222.75 -74.25 +73.75 +222.25 +372.75 +522.75 | -523.75 -373.25 -222.75 -74.25 +73.75 +222.75 +372.75 +523.25 | 2.75, then 2.25 | 90.89, then 90.89 |
+| ff_hot | -528.75 -378.25 -227.25 -76.25 +75.75 +227.25 +377.75 +526.75 | -528.25 -378.25 -226.75 -76.25 +75.75 +226.75 +376.75 +526.25 | 3.75, then 3.25 | 90.47, then 90.47 |
+
+Threshold 7 at ff_hot moved by 1.0 mV, twice the search's resolution, and the others by
+0.5 mV or less. Copies of both ff_hot decks were run again with other solver settings:
+
+| setting | before | after |
+|---|---|---|
+| bypass=0 | -528.25 -377.25 -227.25 -76.25 +75.75 +226.25 +376.25 +526.25 | -527.75 -377.25 -227.25 -76.25 +75.75 +227.25 +377.25 +526.25 |
+| bypass=0, reltol=1e-4 | -528.75 -378.25 -227.25 -76.75 +75.75 +227.25 +377.25 +526.75 | the same |
+
+Without bypass, thresholds 6 and 7 moved by +1.0 mV where the setting in use moved them by
+-0.5 and -1.0 mV, and with the tighter tolerance the two designs give the same eight
+thresholds. The shift is therefore the solver's scatter (Numerical settings of the search),
+and the latch does not move the thresholds.
+
+Start-up: 3 cycles before and after, at ss_cold and at ff_hot.
+
+The ramp at ff_hot after the change (with the encoder co-simulated) gave 0 code faults and 0
+encoder errors, with transitions at -535.01, -380.01, -225.01, -75.01, +74.99, +224.99, +379.99
+and +529.99 mV, the brackets of the run on e7a6860 (Encoder). It was not run before the change.
+
+One latch driven from ideal sources (scratch decks): trip points from DC sweeps, and delays
+from the split of S and R after both sat 5 ns at 0.7 V, each edge 2 ns, with 10 fF on Q and QB
+and 6 fF on DEC. "S to set" is the level of S that brings SETB to mid-rail with R = 0. "Lowest
+SETB" is its minimum, and "highest DEC" the maximum of DEC, while S = R sweep the supply.
+
+| figure | ss_cold, before | ss_cold, after | ff_hot, before | ff_hot, after |
+|---|---|---|---|---|
+| first inverters' trip point (S to SB) | 0.802 V | 0.802 V | 0.961 V | 0.961 V |
+| second inverters' trip point (SB to SH) | 0.802 V | 0.729 V | 0.961 V | 0.833 V |
+| S to set | 0.802 V | 0.807 V | 0.963 V | 0.978 V |
+| lowest SETB, S = R swept | 0.766 V | 1.607 V | 1.160 V | 1.816 V |
+| highest DEC, S = R swept | 0.122 V | 0 V | 0.092 V | 0 V |
+| split to Q at mid-rail | 1.17 ns | 1.49 ns | 0.73 ns | 0.91 ns |
+| split to DEC at mid-rail | 1.89 ns | 2.37 ns | 1.02 ns | 1.24 ns |
+
+At tt the lowest SETB was 0.703 V before and 1.732 V after, and the highest DEC 0.422 V and
+0 V. With a 10 ns or 30 ns split in place of 2 ns, DEC rose after Q every time, 0.28 to
+0.89 ns later, in both designs.
+
 ## Taps at ss_cold (R3)
 
     signoff sim signoff/quantizer.toml taps --corner ss_cold
@@ -517,7 +618,7 @@ row's limit is 85 dB), with the corner's noise estimate of 0.329 mV rms, in 66 s
 
     signoff sim signoff/quantizer.toml input --corner CORNER --samples 0 --out build/in_CORNER
 
-At commit 14bf507 (extracted string). The bench runs the search with the one-eighth share four
+At commit 14bf507 (a clone's commit, the same code as 1deed00 on main; extracted string, the circuits of 3067b5c). The bench runs the search with the one-eighth share four
 times side by side: as specified, with the input's two sources 25 mV below and above VCM (the
 string's VCM unchanged), and with 625 fF a side in place of 62.5 fF (a 5 pF source). Thresholds
 at ss_cold, the corner of the row, in mV:
@@ -560,7 +661,7 @@ ss_cold, about 4.4 CPU-minutes.
 
     make input-range    # signoff sim signoff/quantizer.toml input_low input_high --corner ss_cold --samples 30 -j 2
 
-At commit 66ab2b6 (extracted string; the benches are those of 14bf507). The search with
+At commit 66ab2b6 (a clone's commit, the same code as ef135ef on main; extracted string, the circuits of 3067b5c; the benches are those of 14bf507). The search with
 mismatch, the same 30 seeds as the search bench, at ss_cold, with the input's two sources 10 mV
 below and 10 mV above VCM:
 
