@@ -326,15 +326,17 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - Measured and bounded, not removed: a search at VCM +- 25 mV with the model's SQNR as a
        project row, and the common-mode range in the datasheet.
      - The ``input`` bench (searches at VCM - 25 and + 25 mV) and the ``input_sqnr`` row at
-       ss_cold, 88.93 dB at 14bf507 (1deed00 on main) (``doc/records.md``). The datasheet's range is not yet
-       stated.
+       ss_cold, 88.93 dB at 14bf507 (1deed00 on main, ``doc/records.md``). The datasheet's
+       Input section gives the shift per mV and the range from ``make input-range``.
    * - G2
      - Power on the drawn string: 0.426 uW at tt, 0.331 uW at ss_cold, 2.11 uW at ff_hot, where
        about 1.6 uW is static current.
      - Breaks the power row.
      - Circuit changes to the switches and the comparator's charge, and the static paths found
        and removed.
-     - ``power`` at tt (listed on signoff/pending). The row at ff_hot is not built yet.
+     - ``power`` at tt (listed on signoff/pending, 0.416 uW) and the project row
+       ``power_fast_hot`` (at most 1.0 uW at ff_hot, 0.703 uW after the latches' and the phase
+       generator's off PMOS were lengthened, ``doc/records.md``). The charge at tt is open.
    * - G3
      - A two-core design machine: 296 CPU-minutes need about 150 minutes there, against CI's
        120.
@@ -357,7 +359,7 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - The input carries 8 x 0.43 pF of MIM per side against the specified 0.5 pF source.
      - Low for the quantizer, a cost for the modulator.
      - State it in the datasheet's ports table.
-     - Not yet covered: the ports table gives the specified source only.
+     - The datasheet's ports table states the load.
    * - G6
      - tt, source of 20 kOhm and 5 pF a side: theta8 at 495 mV against 527 mV.
      - Risks threshold error with a stiffer loop-filter output.
@@ -381,8 +383,11 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - Breaks a power row at ff_hot.
      - Split the static current by supply and block from a quiet PH1 window first.
      - The split at 3067b5c put 450 nA in the latches and 386 nA in the phase generator. The
-       latches' off PMOS now have L = 0.25 um and draw 0.9 nA (4f061c2, 30a0e31 on main, ``doc/records.md``,
-       output latch leakage); the phase generator's share is open.
+       latches' off PMOS now have L = 0.25 um and draw 0.9 nA (4f061c2, 30a0e31 on main,
+       ``doc/records.md``, output latch leakage). The phase generator's driver PMOS have
+       L = 0.18 um, which leaves about 110 nA in PH1 and 20 nA in PH2 in its logic (7e8babe,
+       phase generator leakage). Lengthening the logic PMOS as well broke start-up at ss_cold
+       and is not used (``doc/design_notes.md``). ``power_fast_hot`` holds the total.
    * - H4
      - At 3.8 s a whole-quantizer cycle the rows cost about 200 CPU-minutes and 270 with the
        model fault; the levers named did not close a budget.

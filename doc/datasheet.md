@@ -117,9 +117,74 @@ include. It is not a cell of its own in signoff.
 | VDDPG | supply | phase generator alone, so that its share of the power can be measured |
 | VSS | ground | |
 
-The comparators add 8 x 0.43 pF of gate capacitors to each input side, and their kick balance
-assumes the specified source. The benches drive CLK through 1 kOhm with 2 ns edges, feed the
-references through 1 kOhm with 10 pF of decoupling, and load each T[k] with 10 fF.
+The comparators add 8 x 0.43 pF of MIM gate capacitors to each input side, seven times the
+specified source's 0.5 pF, and their kick balance assumes that source (Input, below). The
+benches drive CLK through 1 kOhm with 2 ns edges, feed the references through 1 kOhm with 10 pF
+of decoupling, and load each T[k] with 10 fF.
+
+| input and supply figure | value | from |
+|---|---|---|
+| input load per side | 8 x 0.43 pF MIM, plus the comparators' gates | circuits/cmp.spice |
+| input common-mode range | VCM +- 10 mV, over which threshold_error holds (ss_cold, 30 samples) | `make input-range`, below |
+| power at tt, ss_cold, ss_hot, ff_hot | 0.416, 0.333, 0.357, 0.703 uW | power bench, extracted string, below |
+
+Power by supply at each corner, from `signoff sim signoff/quantizer.toml power --corner C`
+on the extracted string at commit 6285e79 (the rows at tt and ff_hot are also in the results
+above, from the whole run):
+
+| corner | references | VDD | VDDPG | total |
+|---|---|---|---|---|
+| tt | 0.032 | 0.170 | 0.214 | 0.416 uW |
+| ss_cold | 0.037 | 0.138 | 0.157 | 0.333 uW |
+| ss_hot | 0.039 | 0.146 | 0.172 | 0.357 uW |
+| ff_hot | 0.029 | 0.224 | 0.450 | 0.703 uW |
+
+The row at tt misses the specification's 0.4 uW and stands on signoff/pending. At ff_hot
+about 0.2 uW of the total is the phase generator's logic leakage and the rest is charge.
+
+## Input
+
+The thresholds are set for the specified source, 20 kOhm and 0.5 pF per side with its common
+mode at VCM. Each comparator's input and reference pairs share one tail, so the input's
+common mode moves the thresholds. At the outer thresholds the reference pair's low gate is
+off and the comparator weighs INP against REFP alone, so a higher common mode pulls every
+threshold toward zero by about 0.4 % per mV there. A stiffer source (5 pF per side, as a loop
+filter's output can be at the decision's time scale) no longer balances the kick on the taps
+and pulls the thresholds in as well.
+
+The input bench searches the eight thresholds without mismatch with the input's common mode
+at VCM - 25 mV and VCM + 25 mV, and through a 5 pF source per side, beside the nominal search
+(`signoff sim signoff/quantizer.toml input --corner C`, extracted string, commit 6285e79; the
+row input_sqnr holds the worst SQNR at ss_cold in every whole run):
+
+| corner | threshold shift per mV of common mode, thresholds 1 and 8, 2 and 7, 3 and 6, 4 and 5 | worst shift with a 5 pF source | model SQNR, nominal and worst of the four (VCM - 25 mV) |
+|---|---|---|---|
+| tt | 2.14, 2.14 to 2.15, 1.59, 0.48 to 0.49 mV/mV | 30.5 mV (threshold 2) | 90.96, 89.54 dB |
+| ss_cold | 2.07 to 2.09, 2.14 to 2.15, 1.86 to 1.88, 0.66 mV/mV | 22.0 mV (threshold 2) | 90.89, 88.91 dB |
+| ff_hot | 2.17, 1.95 to 1.99, 1.19, 0.35 to 0.36 mV/mV | 42.0 mV (threshold 8) | 90.50, 89.42 dB |
+
+Each shift is toward zero for a higher common mode and away from it for a lower one. The
+worst threshold sits 57.75 mV from its ideal value at VCM - 25 mV, inside the search's
++-64 mV span.
+
+With mismatch, `make input-range` runs the 30 samples of the search bench at ss_cold with the
+input's common mode at VCM - 10 mV and at VCM + 10 mV. Every sample met threshold_error, the
+worst at 34.75 and 35.75 mV (sample 3 in both) against the specification's 45 mV and 16.25 mV
+at VCM with the same seeds. The input common-mode range is therefore VCM +- 10 mV at least.
+
+The threshold budget with these two lines:
+
+| term | budget |
+|---|---|
+| tap error, differential, fixed point and injection | +-3 mV |
+| kickback and decision memory | +-8 mV |
+| comparator systematic offset | +-5 mV |
+| comparator random offset, input referred (4.1 sigma of 240 draws) | sigma <= 4.6 mV, 19 mV |
+| input common mode within VCM +- 5 mV | +-10 mV |
+| source as specified, 20 kOhm and 0.5 pF per side | 0 (the kick balance is set for it) |
+| total | 45 mV |
+
+A 5 pF source is outside this budget: it moves the thresholds by up to 42 mV at ff_hot.
 
 The encoder is rtl/encoder.sv (doc/encoder.md).
 
