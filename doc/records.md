@@ -657,6 +657,19 @@ CPU s is the user and system time of the whole `signoff sim` command under /usr/
 machine; each run took 60 to 75 s of wall time on 8 cores. In CI the row adds one such run at
 ss_cold, about 4.4 CPU-minutes.
 
+With the latches' and the phase generator's off PMOS lengthened, and the bench also running
+threshold 5 on the shared input, at 6285e79 (`signoff sim signoff/quantizer.toml input
+--corner C --samples 0`, extracted string):
+
+| corner | slope at theta 1, 2, 3, 4 (mV/mV) | worst shift, VCM - 25, VCM + 25, 5 pF (mV) | SQNR nominal, VCM - 25, VCM + 25, 5 pF (dB) | shared_shift_5_mv |
+|---|---|---|---|---|
+| ss_cold | +2.09, +2.14, +1.86, +0.66 | 53.50, 54.00, 22.00 | 90.89, 88.91, 91.95, 90.66 | 0.50 |
+| tt | +2.14, +2.15, +1.59, +0.49 | 54.00, 54.00, 30.50 | 90.96, 89.54, 91.84, 91.05 | 0.50 |
+| ff_hot | +2.17, +1.99, +1.19, +0.35 | 54.00, 54.50, 42.00 | 90.50, 89.42, 91.84, 91.44 | 0.00 |
+
+Thresholds 5 to 8 mirror 4 to 1 within 0.05 mV/mV. The shared-input search at threshold 5
+gives the same shift as the shared5 bench it replaces (1.0 mV at 470b0e1, 0.5 mV here).
+
 ## Threshold error with the input's common mode off VCM (H5)
 
     make input-range    # signoff sim signoff/quantizer.toml input_low input_high --corner ss_cold --samples 30 -j 2
