@@ -23,7 +23,7 @@ The capacitor string is drawn (doc/csref_layout.md), and every quantizer bench s
 extraction (capacitance only) in place of its schematic; the other blocks are schematics with
 estimated wire loads. The figures come from `signoff run signoff/quantizer.toml` and
 `signoff run signoff/csref.toml` in one clean-clone CI run (doc/records.md names its commit),
-with the bench and corner named in each row; the run is the clean-clone CI run at 8b295dc. signoff's table calls them schematic figures,
+with the bench and corner named in each row; the run is the clean-clone CI run at 38644b9. signoff's table calls them schematic figures,
 because only the string is drawn; the string in them is the extracted one. The model rows come
 from the Python model, whose parameters are taken from block runs at the same corner, and the
 encoder rows from its RTL in Icarus and its routed layout. The limits are the specification's.
@@ -34,32 +34,32 @@ row with its minimum, typical and maximum, and the main plots.
 |---|---|---|---|---|
 | ramp codes, typical | 0 faults | 0 | ramp, tt | met |
 | ramp codes, every corner | 0 faults | 0, 0, 0 | ramp, ss_cold, ss_hot, ff_hot | met |
-| tap settling, drawn string | 3 mV | 1.68 mV | taps (csref.toml), ff_hot | met |
-| tap settling | 3 mV | 1.68 mV | taps, ff_hot | met |
+| tap settling, drawn string | 3 mV | 1.66 mV | taps (csref.toml), ff_hot | met |
+| tap settling | 3 mV | 1.66 mV | taps, ff_hot | met |
 | start-up | 16 cycles | 3, 3, 3, 3 | startup, tt, ss_cold, ss_hot, ff_hot | met |
 | threshold error | 45 mV | 16.25 mV at ss_cold, 15.25 mV at ss_hot (worst of 30 samples each, every sample passes) | search, ss_cold and ss_hot, 30 samples each | met |
 | decision time, 5 mV | 2 us | 0.0299 us | comparator, ss_cold | met |
-| power | 0.4 uW | 0.426 uW (references 0.032, comparators and latches 0.178, phase generator 0.216 uW); 0.350 uW with the schematic string in `signoff sim` (doc/records.md) | power, tt | pending |
+| power | 0.4 uW | 0.416 uW (references 0.032, comparators and latches 0.170, phase generator 0.214 uW) | power, tt | pending |
 | model agreement | 8 mV | 3, 5, 3, 3 mV (model against the extracted quantizer's ramp) | model, tt, ss_cold, ss_hot, ff_hot | met |
-| SQNR (model) | 85 dB | 89.86 dB worst (ss_hot sample 19), 91.56 dB best, every sample passes | search, ss_cold and ss_hot, 30 samples each | met |
+| SQNR (model) | 85 dB | 89.88 dB worst (ss_hot sample 19), 91.56 dB best, every sample passes | search, ss_cold and ss_hot, 30 samples each | met |
 | encoder bench, reset | 0 words, 0 bits | 0, 0 (RTL in Icarus) | encoder, once | met |
 | encoder route, slack | 0 violations, 0 ns | 0; 23.19 ns slow, 28.13 ns fast, 5 % derate (routed on sky130hd) | flow, once | met |
 
 Project rows, from the same run: the ramp with the encoder's RTL co-simulated gives 0 cycles
-whose code is not the ones count of its word, at every corner; the shared-input search puts theta5 -1.0 mV from the one-eighth
-share at ss_cold (shared5, limit 3 mV, met) and theta8 +6.0 mV (the model bench's searches, missed, pending); the model's
-agreement at tt alone, which the model fault aims at, is 3 mV (limit 8 mV, met); on the phase generator
-(every corner, worst shown) STROBE falls 16.13 ns before PH2 ends (limit 10 ns), the
-non-overlap times are 14.71 and 14.75 ns (limit 10 ns) and PH1 lasts 15.60 us (limit 1 us).
-
-The input_sqnr row is newer than that run. It takes the model's SQNR with the thresholds
-searched at the input's common mode VCM - 25 mV and VCM + 25 mV and with a 5 pF source a side
-(limit 85 dB at ss_cold). `signoff sim` gives 88.93 dB at 14bf507 (1deed00 on main), the low common mode being the
-worst, and the thresholds at +-375 and +-525 mV move about 2 mV per mV of common mode
-(doc/records.md).
+whose code is not the ones count of its word, at every corner. Power at ff_hot is 0.703 uW
+(limit 1.0 uW, met), after the latches' and the phase generator's off PMOS were lengthened
+against leakage (2.11 uW before). The input bench searches the thresholds with the input's
+common mode 25 mV below and above VCM and with a 5 pF source a side, and the model's SQNR with
+the worst of these is 88.91 dB at ss_cold (limit 85 dB, met); the outer thresholds move about
+2.1 mV per mV of common mode. The same bench puts theta5 on the shared input 0.5 mV from the
+one-eighth share at ss_cold (limit 3 mV, met); the model bench puts theta8 4.5 mV out (missed,
+pending). The model's agreement at tt alone, which the model fault aims at, is 3 mV (limit
+8 mV, met), and PH1 at tt alone, which the PH1 fault aims at, lasts 15.62 us. On the phase
+generator (every corner, worst shown) STROBE falls 16.21 ns before PH2 ends (limit 10 ns), the
+non-overlap times are 14.73 and 14.71 ns (limit 10 ns) and PH1 lasts 15.60 us (limit 1 us).
 
 The specification's stretch rows gate nothing: threshold error within 30 mV is met (16.25 mV), and
-power under 0.2 uW is missed (0.426 uW).
+power under 0.2 uW is missed (0.416 uW).
 
 ## Blocks
 
@@ -78,7 +78,9 @@ and T[k] = 1 when VINP - VINN > theta_k. The code is the number of ones.
 
 The quantizer's input is specified as 20 kOhm and 0.5 pF per side (the loop filter's output).
 The comparators add 8 x 0.43 pF of gate capacitors per side, and their kick balance assumes that
-source. The input's common mode must equal VCM.
+source; a 5 pF source moves the thresholds by up to 42 mV. The input's common mode moves the
+outer thresholds by about 2.1 mV per mV, and threshold error holds with the common mode within
+VCM +- 10 mV (doc/datasheet.md, Input).
 
 ## Timing
 

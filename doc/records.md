@@ -690,6 +690,14 @@ sample still leaves 9.25 mV. Each threshold's sigma over the samples is 4.1 to 6
 search ended inside its span and passed its check strobes. The run took 31 minutes of wall time
 and 61 CPU-minutes, two simulations at a time; `make input-range` printed each sample's figure.
 
+Run again at 6285e79, with the latches' and the phase generator's off PMOS lengthened (the
+same command with -j 4, the summary by `python -m measure.input --range`): the worst samples
+are the same, 34.75 mV at VCM - 10 mV and 35.75 mV at VCM + 10 mV (sample 3 both times), and
+every sample passes. Threshold sigma over the 30 samples, thresholds 1 to 8: 6.51, 5.47, 5.26,
+4.43, 5.07, 4.40, 5.46, 5.88 mV at VCM - 10 mV and 6.58, 5.49, 4.89, 4.05, 4.49, 4.11, 5.46,
+5.81 mV at VCM + 10 mV, so the outer thresholds are above the budget's 4.6 mV; the terms that
+the budget holds at 3, 8 and 5 mV came out smaller, and the total stays inside 45 mV.
+
 ## CI time budget (G3, H4)
 
     python3 scripts/run_cost.py build/signoff/quantizer    # after a whole run; one line a bench
@@ -870,7 +878,41 @@ devices; the latches have 256.
     env -i PATH=... PDK_ROOT=... PDK=... PYTHON_EXE=... FLOW_HOME=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
     env -i ... CI=true taskset -c 0,1 bash .ci/run    # the same, pinned to two cores
 
-Made on commit 470b0e1, once on 8 cores and once pinned to two cores, each on a clean clone
+The latest record, made on commit 38644b9 (the latches' and the phase generator's off PMOS
+lengthened, the input bench with its row, power_fast_hot, the PH1 fault on reset_width_typical,
+the shared5 bench folded into the input bench), on 8 cores, a clean clone with an empty HOME and
+a copy of shared/ beside it. It exited 0 in 2190 s and 259.0 CPU-minutes: `signoff run
+signoff/csref.toml` ended SIGNOFF PASS (layout fault caught) and `signoff run
+signoff/quantizer.toml` SIGNOFF OPEN, with power (0.416 uW at tt) and shared_input_8 (4.5 mV)
+failing, both on signoff/pending, and its three faults caught in 250 s. pytest: 206 passed.
+Against 8b295dc:
+
+| figure | 8b295dc | 38644b9 |
+|---|---|---|
+| power_uw at tt (references, VDD, VDDPG) | 0.426 (0.032, 0.178, 0.216) | 0.416 (0.032, 0.170, 0.214) |
+| power_uw at ff_hot (power_fast_hot, new) | 2.112 (`signoff sim`) | 0.703 (0.029, 0.224, 0.450) |
+| tap_error_mv at ff_hot, both configurations | 1.68 | 1.66 |
+| threshold_error_mv, worst of 30 | 16.25 (ss_cold sample 22), 15.25 (ss_hot sample 22) | the same |
+| sqnr_db (model), worst | 89.86 (ss_hot sample 19) | 89.88 (ss_hot sample 19) |
+| model_ramp_mv, tt, ss_cold, ss_hot, ff_hot | 3, 5, 3, 3 | 3, 5, 3, 3 |
+| shared_input_5 (now from the input bench) | 1.0 | 0.5 |
+| shared_input_8 | 6.0 | 4.5 |
+| input_sqnr at ss_cold (new) | | 88.91 |
+| phase generator at ff_hot: STROBE margin, t_nov fall and rise, PH1 | 16.13, 14.71, 14.75 ns, 15.604 us | 16.21, 14.73, 14.71 ns, 15.603 us |
+| ramp code faults and encoder errors, startup cycles | 0, 0, 3 at every corner | 0, 0, 3 at every corner |
+
+Minutes a bench from the run folders (`scripts/run_cost.py`, spans of the ngspice processes):
+ramp 94.7 (four runs of 23.7 minutes), search 78.0, model 91.5, model fault 9.7, input 15.5
+(one run of 3.3 minutes with five searches side by side), power 9.2 (two runs), startup 6.2,
+phasegen 3.2, PH1 fault 0.4, comparator 2.1, taps 2.0, flow 2.7. The ramps took 23.7 minutes
+each against 22.5 at 8b295dc and 21.2 at 470b0e1, and the CPU minutes rose from 225.4 to
+259.0, of which the new benches (the input bench less the shared5 bench it replaces, and the
+power bench at ff_hot) account for about 6. The search deck on the new circuits takes 3 % more
+iterations than on 3067b5c (34585 against 33548 at tt, the latches' change); runs of the two
+side by side differed by 5 to 20 % in time from one pair to the next, so no change of the
+time an iteration takes could be told from the machine's own spread.
+
+The record before, made on commit 470b0e1, once on 8 cores and once pinned to two cores, each on a clean clone
 with an empty HOME and a copy of shared/ beside it. Both exited 0: `signoff run
 signoff/csref.toml` ended SIGNOFF PASS and `signoff run signoff/quantizer.toml` SIGNOFF OPEN,
 with power and shared_input_8 failing and on signoff/pending. On 8 cores: 1794 s and 215.9
