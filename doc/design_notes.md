@@ -291,6 +291,12 @@ their failures shaped it.
   one-eighth-share search and then the shared one, about 3 minutes in all, and the pair was the
   last thing of the quantizer's rows in CI. The two searches now run side by side, one ngspice
   process each.
+- **One settle cycle moved the thresholds that sit near their ideal values.** With the first
+  decision at the second strobe, 14 of the 32 thresholds with no mismatch moved by 0.5 mV and
+  comparators 3 and 6 at tt by 1.0 mV. Their thresholds lie within 0.25 mV of the ideal value
+  where the first decision is made, and the taps at the second strobe still differ by 0.1 to
+  0.2 mV from the third, enough to send an early step the wrong way, which the bisection never
+  revisits. The search keeps two settle cycles (doc/records.md, CI time budget).
 
 ## Encoder flow
 
