@@ -138,6 +138,181 @@ PH2 and PH2B) and 30 fF of estimated wire each, the phase lines take about 0.08 
 schematic; the drawn lines add about 280 fF of wiring each, which accounts for most of the
 0.16 uW that the extracted string adds.
 
+## Comparator charge a decision (study)
+
+Made on 7a20e7f with the extracted string and no mismatch. The power bench puts 0.170 uW on
+VDD at tt, which is 369 fC for each of the 40 decisions in its five-cycle window.
+
+### Split at tt
+
+The deck holds the search bench's arrangement: the extracted string and the phase generator
+with eight comparators and latches, each comparator on its own taps and on a one-eighth share
+of the input (160 kOhm and 62.5 fF a side). Every group of PMOS in a comparator and a latch
+takes its source and well from its own 0 V source on VDD, the string and the phase generator
+have supplies of their own, and a 0 V source sits in each comparator's STROBE pin. Each input
+is held 75 mV from its ideal threshold, below for cycles 1 to 3, above for 4 and 5 and below
+for 6 and 7, with the step made 5 us after a strobe. A PWL source places breakpoints every
+0.1 ns from 20 ns before to 0.3 us after each rising CLK edge of cycles 4 to 7, which spans
+the decision, the precharge and both phase edges that follow. Elsewhere the step is at most
+50 ns. Each cycle's charge is integrated from 0.5 us before its strobe to 0.5 us before the
+next, so leakage is counted. The deck was built from the cells of the power bench's run
+folder, with `.option method=gear` and the bench's trtol=1, and run as
+`taskset -c 7 ngspice -b split.sp` (about 12 minutes, 65538 time points). With KLU the
+zero-volt sources stalled the transient, so the deck uses the sparse solver.
+
+Mean of the eight comparators, fC a decision. A decision is high when the input is above the
+threshold (T[k] = 1), and flipped when the latch changes state:
+
+| part | high, held | high, flipped | low, held | low, flipped |
+|---|---|---|---|---|
+| precharge of A and B (XRA, XRB) | 50.6 | 50.6 | 50.6 | 50.6 |
+| precharge of X and Y (XRX, XRY) | 121.3 | 121.5 | 121.3 | 121.5 |
+| precharge of S (XRS) | 72.9 | 73.0 | 72.9 | 73.0 |
+| latch PMOS (XMP1, XMP2) | 31.2 | 31.2 | 31.2 | 31.3 |
+| output inverters (XOPP, XONP) | 10.4 | 10.4 | 10.4 | 10.4 |
+| tail drive, strobe inverter (XTI1P) | 3.4 | 3.4 | 3.4 | 3.4 |
+| tail drive, starved stage (XTI2P, XTS) | 34.9 | 35.4 | 34.9 | 35.4 |
+| SR latch, input inverters | 9.7 | 9.8 | 9.8 | 9.8 |
+| SR latch, second inverters | 4.2 | 4.2 | 4.2 | 4.1 |
+| SR latch, request gates | 8.4 | 9.1 | 8.4 | 9.0 |
+| SR latch, NAND latch | 0.4 | 27.3 | 0.4 | 27.3 |
+| SR latch, DEC gate | 10.4 | 10.2 | 12.7 | 12.7 |
+| comparator | 324.7 | 325.5 | 324.8 | 325.7 |
+| SR latch | 33.1 | 60.6 | 35.5 | 62.8 |
+| total | 357.9 | 386.1 | 360.3 | 388.5 |
+| STROBE pin, from VDDPG | 6.4 | 6.4 | 6.4 | 6.4 |
+
+- The eight comparators agree within 5 fC of each other, and the groups add up to the VDD
+  source's charge exactly. The string's wells take a further 1.2 fC a decision.
+- The reset devices of A and B draw 79 fC on the side that fell and return 29 fC on the side
+  that stayed high. A's rise couples into B through the latch devices' gate-drain
+  capacitance, and B's reset device, which is on, passes that charge back to VDD. The pair
+  is therefore given as one line.
+- X, Y and S together take 194 fC, more than half of the total. It is the channel charge of
+  the four 4/2 um input devices, which turn off as their sources and drains are pulled to VDD,
+  and the junctions and wiring of those nodes. We did not separate the two. The input
+  devices' size is set by the offset.
+- The starved stage takes 35 fC. The starving device (XTS, 0.42/15 um) has about 50 fF of
+  gate, so most of it is likely that device's channel, which forms at the strobe and is
+  discharged at reset.
+- The SR latch takes 33 to 36 fC for a repeated decision and 61 to 63 fC when it flips, the
+  NAND latch itself 27 fC of the difference.
+- The comparator's STROBE pin takes 6.4 fC a decision from the phase generator's supply,
+  which the power bench books under VDDPG.
+
+In the power bench's window the ramp crosses thresholds 5, 6 and 7, so 3 of its 40 decisions
+flip a latch. Weighted so, the split gives 361 fC, and 362 fC with the string's wells. The
+bench gives 369 fC, 7 fC (1.9 %) more. Its inputs pass closer to the thresholds than 75 mV,
+where the pairs take longer to resolve, and its steps are up to 0.5 us.
+
+At ss_cold (1.62 V, 0 C) the same deck, built from the comparator bench's run folder with
+breakpoints to 0.12 us after each edge, gives:
+
+| part | high, held | high, flipped | low, held | low, flipped |
+|---|---|---|---|---|
+| precharge of A and B (XRA, XRB) | 46.2 | 46.2 | 46.2 | 46.2 |
+| precharge of X and Y (XRX, XRY) | 113.5 | 113.6 | 113.5 | 113.6 |
+| precharge of S (XRS) | 67.5 | 67.6 | 67.5 | 67.6 |
+| latch PMOS (XMP1, XMP2) | 26.5 | 26.5 | 26.5 | 26.5 |
+| output inverters (XOPP, XONP) | 9.1 | 9.1 | 9.1 | 9.1 |
+| tail drive, strobe inverter (XTI1P) | 2.8 | 2.9 | 2.8 | 2.8 |
+| tail drive, starved stage (XTI2P, XTS) | 30.6 | 31.0 | 30.7 | 31.1 |
+| SR latch, input inverters | 6.2 | 6.1 | 6.1 | 6.1 |
+| SR latch, second inverters | 3.6 | 3.6 | 3.7 | 3.7 |
+| SR latch, request gates | 7.3 | 7.8 | 7.2 | 7.7 |
+| SR latch, NAND latch | 0.3 | 24.3 | 0.3 | 24.3 |
+| SR latch, DEC gate | 8.9 | 8.8 | 11.1 | 10.9 |
+| comparator | 296.1 | 296.9 | 296.4 | 297.0 |
+| SR latch | 26.3 | 50.7 | 28.4 | 52.8 |
+| total | 322.4 | 347.6 | 324.8 | 349.7 |
+| STROBE pin, from VDDPG | 5.3 | 5.3 | 5.3 | 5.3 |
+
+The lower supply takes about a tenth off the total, and the parts keep roughly their shares. The
+datasheet's power row at ss_cold (0.138 uW on VDD, CI run at 38644b9) is 333 fC a decision,
+against 327 fC from the split weighted as above, 6 fC (1.9 %) more.
+
+### Sizing options
+
+Three options reduce the latch devices, which load A and B and whose channels are drawn from
+the precharge. Each was evaluated with circuits/cmp.spice edited and then restored:
+
+- p: latch PMOS (XMP1, XMP2) 4/0.5 um to 1/0.5 um (ad=as=0.29, pd=ps=2.58)
+- n: latch NMOS (XMN1, XMN2) 4/1 um to 2/1 um (ad=as=0.58, pd=ps=4.58)
+- pn: both
+
+The four benches were run for each option as follows (shown for pn), and for the current
+design in the same way:
+
+    taskset -c 6,7 signoff sim signoff/quantizer.toml power --corner tt --samples 0 --out build/study/opt_pn_power_tt
+    taskset -c 6,7 signoff sim signoff/quantizer.toml search --corner ss_cold --samples 0 --out build/study/opt_pn_search_ss_cold
+    taskset -c 6,7 signoff sim signoff/quantizer.toml search --corner ff_hot --samples 0 --out build/study/opt_pn_search_ff_hot
+    taskset -c 6,7 signoff sim signoff/quantizer.toml comparator --corner ss_cold --samples 0 --out build/study/opt_pn_comparator_ss_cold
+
+| figure | current | p | n | pn |
+|---|---|---|---|---|
+| power at tt | 0.4158 uW | 0.4081 uW | 0.3996 uW | 0.3916 uW |
+| VDD share at tt | 0.1701 uW | 0.1625 uW | 0.1540 uW | 0.1463 uW |
+| VDD charge a decision, power bench | 369 fC | 353 fC | 334 fC | 318 fC |
+| charge a decision, split deck (repeated, flipped) | 358 to 360, 386 to 389 fC | not run | not run | 305 to 308, 334 to 336 fC |
+| thresholds at ss_cold, 1 to 8 (mV) | -524.25, -373.25, -222.75, -74.75, 73.75, 222.75, 372.75, 523.25 | -524.25, -372.25, -222.25, -74.25, 73.75, 222.25, 372.25, 522.25 | -524.75, -372.75, -222.75, -74.25, 73.75, 222.25, 372.75, 522.75 | -524.25, -372.75, -222.25, -74.25, 73.75, 222.25, 372.75, 522.75 |
+| threshold error at ss_cold | 2.25 mV | 2.75 mV | 2.75 mV | 2.75 mV |
+| thresholds at ff_hot, 1 to 8 (mV) | -528.75, -378.25, -227.25, -76.25, 75.75, 227.25, 377.25, 526.75 | -528.75, -376.75, -226.75, -76.25, 75.75, 226.75, 376.75, 526.75 | -528.25, -378.25, -227.25, -76.75, 75.75, 227.25, 377.25, 526.25 | -528.25, -377.75, -226.75, -76.75, 75.75, 226.75, 376.75, 526.25 |
+| threshold error at ff_hot | 3.75 mV | 3.75 mV | 3.25 mV | 3.25 mV |
+| decision time at ss_cold, 5 mV | 0.0299 us | 0.0295 us | 0.0290 us | 0.0285 us |
+
+The phase generator's and the references' shares do not move. In the split deck (built from
+option pn's power run folder, breakpoints to 0.12 us after each edge) pn takes 53 fC less than
+the current design: 20 fC from the precharge of X and Y, 17 fC from A and B, 14 fC from the
+latch PMOS and 2 fC from S. The power bench gives 51 fC. No threshold moves by more than
+1.5 mV at ss_cold or ff_hot, which is within a few steps of the search, so the kick balance
+holds. The smaller latch regenerates sooner.
+
+### Offset
+
+The sky130 models give each device a threshold sigma of A / sqrt(W L) with A = 3.356 mV um
+(nfet_01v8), 5.856 mV um (pfet_01v8) and 5.456 mV um (nfet_01v8_lvt), from models_global.spice.
+We measured how far a device's gate offset moves the thresholds with a DC source in series with
+one gate, in scratch edits of circuits/cmp.spice that were reverted, each searched with
+`signoff sim signoff/quantizer.toml search --corner ss_cold --samples 0` against the current
+design's thresholds above:
+
+| device and offset | threshold shift | per mV at the gate |
+|---|---|---|
+| XMP1, 50 mV | -1.0 to -2.0 mV | 0.02 to 0.04 |
+| XMN1, 20 mV | -4.0 (thresholds 4, 5) to -7.5 mV (1, 8) | 0.20 to 0.38 |
+| XM1, 20 mV | -41.5 mV (7, 8), -26 mV (5), within 2 mV (1 to 3) | 2.1 at the outer positive thresholds |
+
+A gate offset on XM1 counts twice in the differential input, so the input devices dominate:
+at thresholds 1 and 8 the two devices that conduct give 2.1 x 1.93 mV each (XM4 taken as XM1),
+5.7 mV together.
+The latch NMOS pair gives 0.9 mV there and the latch PMOS pair 0.2 mV, 5.74 mV in all. The
+measured 6.7 mV therefore holds about 3.4 mV from the string and the rest of the circuit. With
+the sensitivities kept as measured:
+
+| | latch NMOS pair | latch PMOS pair | sigma, thresholds 1 and 8 | sigma, thresholds 4 and 5 |
+|---|---|---|---|---|
+| current | 0.89 mV | 0.23 mV | 6.7 mV (measured) | 4.1 mV (measured) |
+| p | 0.89 mV | 0.47 mV | 6.71 mV | 4.10 mV |
+| n | 1.26 mV | 0.23 mV | 6.76 mV | 4.13 mV |
+| pn | 1.26 mV | 0.47 mV | 6.77 mV | 4.13 mV |
+
+The budget's random line (4.6 mV) is already exceeded at the outer thresholds (6.7 mV
+measured), and no option moves the sigma by more than 0.07 mV. Scaled with the sigma, the worst sample's
+16.25 mV would grow by about 0.2 mV, plus the shifts without mismatch (under 1.5 mV), well
+inside 45 mV. The sensitivities were measured on the current sizes and would change somewhat
+with a smaller latch. No mismatch run was made for the options.
+
+### Recommendation
+
+We take option pn (latch NMOS 2/1 um, latch PMOS 1/0.5 um). It cuts about 51 fC a decision,
+brings power at tt to 0.392 uW (under the 0.4 uW limit by 8 nW), keeps every threshold
+within 1.5 mV at ss_cold and ff_hot and shortens the decision. The 0.34 uW aim is still
+0.05 uW away. The rest of the comparator's charge sits in the precharge of X, Y and S, which
+the input devices' size sets, and in the starving device's channel (35 fC), which sets the
+tail's edge and with it the kick balance. The phase generator's 0.214 uW is the larger share.
+Before the change goes in, the search with mismatch at ss_cold and ss_hot should confirm the
+offset estimate, and the power bench at ff_hot and the phase generator bench should be rerun.
+
 ## Static current at ff_hot, by block (H3)
 
 The power bench's deck at ff_hot with each block on a supply of its own (the string's wells,
