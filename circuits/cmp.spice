@@ -26,10 +26,13 @@ XTI2P TS SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XTS TG VSS TS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the 20 ns edge
 
 * LATCH
-XMN1 A B X VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ its threshold mismatch reaches the input at about 0.7 mV per mV
-XMN2 B A Y VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1 A B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2 B A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The latch devices' mismatch reaches the input at 0.2 to 0.4 mV per mV (NMOS) and under
+* 0.05 mV per mV (PMOS) on the string, so they are sized for charge: 2/1 and 1/0.5 um took
+* about 50 fC a decision off the 4/1 and 4/0.5 um pair and moved no threshold by over 1.5 mV.
+XMN1 A B X VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 B A Y VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 A B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 B A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESET
 * S is precharged high as well as A, B, X and Y. Left floating, it held the last cycle's highest
