@@ -334,9 +334,10 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - Breaks the power row.
      - Circuit changes to the switches and the comparator's charge, and the static paths found
        and removed.
-     - ``power`` at tt (listed on signoff/pending, 0.416 uW) and the project row
-       ``power_fast_hot`` (at most 1.0 uW at ff_hot, 0.703 uW after the latches' and the phase
-       generator's off PMOS were lengthened, ``doc/records.md``). The charge at tt is open.
+     - ``power`` at tt (met at 0.392 uW with the comparator's latch at 2/1 and 1/0.5 um) and
+       the project row ``power_fast_hot`` (at most 1.0 uW at ff_hot, 0.672 uW after the
+       latches' and the phase generator's off PMOS were lengthened, ``doc/records.md``). The
+       0.34 uW aimed at is not reached.
    * - G3
      - A two-core design machine: 296 CPU-minutes need about 150 minutes there, against CI's
        120.

@@ -5,7 +5,7 @@ biopotential chip, at transistor level on SKY130. It runs from 1.8 V (1.62 to 1.
 at a 32 kHz clock, with thresholds at +-75, +-225, +-375 and +-525 mV differential, untrimmed.
 Each threshold comes from a switched-capacitor divider of eight MIM units instead of a resistor
 string, so the reference draws only charging current (Capacitor-String Quantizer paper,
-Section IV.A, Eq. 10 to 14). The aim is under 0.4 uW in all.
+Section IV.A, Eq. 10 to 14). The aim is under 0.4 uW in all; it draws 0.392 uW at the typical corner.
 
 ```
             VREFP VCM VREFN                       VINP VINN
@@ -23,7 +23,7 @@ The capacitor string is drawn (doc/csref_layout.md), and every quantizer bench s
 extraction (capacitance only) in place of its schematic; the other blocks are schematics with
 estimated wire loads. The figures come from `signoff run signoff/quantizer.toml` and
 `signoff run signoff/csref.toml` in one clean-clone CI run (doc/records.md names its commit),
-with the bench and corner named in each row; the run is the clean-clone CI run at 38644b9. signoff's table calls them schematic figures,
+with the bench and corner named in each row; the run is the clean-clone CI run at 65a6d25 (on six cores). signoff's table calls them schematic figures,
 because only the string is drawn; the string in them is the extracted one. The model rows come
 from the Python model, whose parameters are taken from block runs at the same corner, and the
 encoder rows from its RTL in Icarus and its routed layout. The limits are the specification's.
@@ -37,29 +37,29 @@ row with its minimum, typical and maximum, and the main plots.
 | tap settling, drawn string | 3 mV | 1.66 mV | taps (csref.toml), ff_hot | met |
 | tap settling | 3 mV | 1.66 mV | taps, ff_hot | met |
 | start-up | 16 cycles | 3, 3, 3, 3 | startup, tt, ss_cold, ss_hot, ff_hot | met |
-| threshold error | 45 mV | 16.25 mV at ss_cold, 15.25 mV at ss_hot (worst of 30 samples each, every sample passes) | search, ss_cold and ss_hot, 30 samples each | met |
-| decision time, 5 mV | 2 us | 0.0299 us | comparator, ss_cold | met |
-| power | 0.4 uW | 0.416 uW (references 0.032, comparators and latches 0.170, phase generator 0.214 uW) | power, tt | pending |
-| model agreement | 8 mV | 3, 5, 3, 3 mV (model against the extracted quantizer's ramp) | model, tt, ss_cold, ss_hot, ff_hot | met |
-| SQNR (model) | 85 dB | 89.88 dB worst (ss_hot sample 19), 91.56 dB best, every sample passes | search, ss_cold and ss_hot, 30 samples each | met |
+| threshold error | 45 mV | 16.75 mV at ss_cold, 16.25 mV at ss_hot (worst of 30 samples each, every sample passes) | search, ss_cold and ss_hot, 30 samples each | met |
+| decision time, 5 mV | 2 us | 0.0285 us | comparator, ss_cold | met |
+| power | 0.4 uW | 0.392 uW (references 0.032, comparators and latches 0.146, phase generator 0.214 uW) | power, tt | met |
+| model agreement | 8 mV | 3, 5, 5, 3 mV (model against the extracted quantizer's ramp) | model, tt, ss_cold, ss_hot, ff_hot | met |
+| SQNR (model) | 85 dB | 89.81 dB worst (ss_hot sample 19), 91.67 dB best, every sample passes | search, ss_cold and ss_hot, 30 samples each | met |
 | encoder bench, reset | 0 words, 0 bits | 0, 0 (RTL in Icarus) | encoder, once | met |
 | encoder route, slack | 0 violations, 0 ns | 0; 23.19 ns slow, 28.13 ns fast, 5 % derate (routed on sky130hd) | flow, once | met |
 
 Project rows, from the same run: the ramp with the encoder's RTL co-simulated gives 0 cycles
-whose code is not the ones count of its word, at every corner. Power at ff_hot is 0.703 uW
+whose code is not the ones count of its word, at every corner. Power at ff_hot is 0.672 uW
 (limit 1.0 uW, met), after the latches' and the phase generator's off PMOS were lengthened
 against leakage (2.11 uW before). The input bench searches the thresholds with the input's
 common mode 25 mV below and above VCM and with a 5 pF source a side, and the model's SQNR with
-the worst of these is 88.91 dB at ss_cold (limit 85 dB, met); the outer thresholds move about
-2.1 mV per mV of common mode. The same bench puts theta5 on the shared input 0.5 mV from the
-one-eighth share at ss_cold (limit 3 mV, met); the model bench puts theta8 4.5 mV out (missed,
+the worst of these is 88.57 dB at ss_cold (limit 85 dB, met); the outer thresholds move about
+2.1 mV per mV of common mode. The same bench puts theta5 on the shared input 1.0 mV from the
+one-eighth share at ss_cold (limit 3 mV, met); the model bench puts theta8 5.0 mV out (missed,
 pending). The model's agreement at tt alone, which the model fault aims at, is 3 mV (limit
 8 mV, met), and PH1 at tt alone, which the PH1 fault aims at, lasts 15.62 us. On the phase
 generator (every corner, worst shown) STROBE falls 16.21 ns before PH2 ends (limit 10 ns), the
 non-overlap times are 14.73 and 14.71 ns (limit 10 ns) and PH1 lasts 15.60 us (limit 1 us).
 
 The specification's stretch rows gate nothing: threshold error within 30 mV is met (16.25 mV), and
-power under 0.2 uW is missed (0.416 uW).
+power under 0.2 uW is missed (0.392 uW).
 
 ## Blocks
 
@@ -110,15 +110,16 @@ an hour of CPU, two simulations at a time, and is not part of CI.
 
 CI runs `.ci/run`, which calls `make check`, prints signoff/pending, its wall time with the
 number of cores it had, and the CPU minutes of everything it ran. It must fit a design machine
-of two cores. On a clean clone with an empty HOME, .ci/run passed at 470b0e1 in 1794 s on 8
-cores (215.9 CPU-minutes) and in 5897 s, 98.3 minutes, pinned to two cores (`taskset -c 0,1
-bash .ci/run`, 195.5 CPU-minutes), with the same figures in both, and at 8b295dc (the phase
-generator's bench at a 2 ns step limit) in 1884 s on 8 cores (225.4 CPU-minutes); the 8-core
-times vary by about 5 % from run to run with the machine's load. The four ramps, the 60 search
-samples and the four model benches take most of the time, and every whole-quantizer cycle costs
-what the extracted string costs (doc/records.md, CI time budget). The two-core run has 1.7
-minutes of margin and the CPU minutes are over the 170 aimed at, so a change that adds
-simulation must take as much out elsewhere.
+of two cores, and today it does not. On a clean clone with an empty HOME, .ci/run passed at
+38644b9 in 2190 s on 8 cores (259.0 CPU-minutes) and in 7040 s, 117.3 minutes, pinned to two
+cores (`taskset -c 0,1 bash .ci/run`, 232.6 CPU-minutes), with the same figures in both; for
+the last 40 minutes of the two-core run another CI run was using the other six cores. The last
+commit that changes the design, 65a6d25, passed on six cores (`taskset -c 2-7`) beside that
+run, in 2559 s and 235.7 CPU-minutes. At 470b0e1 the two-core run took 98.3 minutes and 195.5 CPU-minutes; the same decks ran
+20 to 40 % slower on this machine on the day of the later runs, and the input bench and the
+power row at ff_hot add about 6 CPU-minutes (doc/records.md, CI run and CI time budget).
+The four ramps, the 60 search samples and the four model benches take most of the time, and
+every whole-quantizer cycle costs what its 858 transistors cost.
 
 The project needs `signoff`, the sign-off command installed on the design machines, as well as
 ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the SKY130 PDK under $PDK_ROOT

@@ -207,9 +207,16 @@ their failures shaped it.
   its charge partly from TG, which dips to about -0.7 V before it rises. A capacitor on TG cut
   the dip but slowed the edge past what the solver handles (above), so the dip stays. The
   pull-down's drain junction passes a few fC then.
-- **Charge a decision.** The comparators and latches draw 0.177 uW from VDD at tt in the power
+- **Charge a decision.** The comparators and latches drew 0.177 uW from VDD at tt in the power
   bench, about 380 fC a decision for each comparator with its latch, most of it the precharge
   of X, Y and S through the 4/1 latch NMOS channels.
+- **The latch was sized for an offset it does not have.** The 4/1 um latch NMOS were chosen
+  for 0.7 mV at the input per mV of their threshold. Measured on the string with a DC source in
+  series with one gate (search at ss_cold), the NMOS reach the input at 0.2 to 0.4 mV per mV and
+  the PMOS at under 0.05 mV per mV, while an input device reaches it at 2.1 mV per mV at the
+  outer thresholds. The latch is now 2/1 um NMOS and 1/0.5 um PMOS, which takes about 50 fC a
+  decision off (power at tt 0.416 to 0.392 uW in `signoff sim`) and adds an estimated 0.07 mV to
+  the outer thresholds' sigma (doc/records.md, comparator charge a decision).
 
 ## Decision pulse
 

@@ -1053,6 +1053,30 @@ devices; the latches have 256.
     env -i PATH=... PDK_ROOT=... PDK=... PYTHON_EXE=... FLOW_HOME=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
     env -i ... CI=true taskset -c 0,1 bash .ci/run    # the same, pinned to two cores
 
+The newest record, made on commit 65a6d25 (the comparator's latch at 2/1 and 1/0.5 um), on a
+clean clone pinned to six cores (`taskset -c 2-7`), while the two-core run below still used
+cores 0 and 1. It exited 0 in 2559 s and 235.7 CPU-minutes: csref SIGNOFF PASS (layout fault
+caught), quantizer SIGNOFF OPEN with shared_input_8 (5.0 mV) its one failing row, on
+signoff/pending; the power row is met at 0.3916 uW (references 0.0318, VDD 0.1463, VDDPG
+0.2135); three faults caught in 247 s; pytest 206 passed. Against 38644b9 the figures that
+moved: threshold_error 16.75 mV at ss_cold sample 22 and 16.25 mV at ss_hot sample 22 (16.25
+and 15.25), SQNR worst 89.81 dB (89.88), decision time 0.0285 us (0.0299), model agreement
+3, 5, 5, 3 mV (3, 5, 3, 3), shared_input_5 1.0 mV (0.5), shared_input_8 5.0 mV (4.5),
+input_sqnr 88.57 dB (88.91), power at ff_hot 0.672 uW (0.703). Minutes a bench
+(`scripts/run_cost.py`): ramp 76.7, search 72.4, model 109.6 (spans), input 19.0 (spans), power
+10.4, startup 6.6, flow 3.1, phasegen 2.5, comparator 2.0, taps 2.1, faults 9.9. Power at
+ss_cold and ss_hot on the same commit (`signoff sim ... power --corner C`): 0.315 uW
+(0.037, 0.121, 0.157) and 0.337 uW (0.038, 0.127, 0.172).
+
+The two-core run, on commit 38644b9, a clean clone pinned to cores 0 and 1 (`taskset -c 0,1
+bash .ci/run`), exited 0 in 7040 s (117.3 minutes) and 232.6 CPU-minutes, with the same
+verdicts and the same value in every row as the 8-core run of 38644b9 below. It misses the
+100 minutes. Its four ramps took 20 to 23 minutes each against 16.0 at 470b0e1, and its
+search samples 59 to 69 s against 58. The ramp deck with the circuits of 3067b5c and of 38644b9
+took 66.4 and 65.9 s for 15.5 cycles on one core, one after the other, so the circuits did not
+make it slower; other simulations ran on the other cores for most of the run (a study on two of
+them from 12:05, and the six-core run above from 13:08).
+
 The latest record, made on commit 38644b9 (the latches' and the phase generator's off PMOS
 lengthened, the input bench with its row, power_fast_hot, the PH1 fault on reset_width_typical,
 the shared5 bench folded into the input bench), on 8 cores, a clean clone with an empty HOME and
