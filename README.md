@@ -78,7 +78,7 @@ and T[k] = 1 when VINP - VINN > theta_k. The code is the number of ones.
 
 The quantizer's input is specified as 20 kOhm and 0.5 pF per side (the loop filter's output).
 The comparators add 8 x 0.43 pF of gate capacitors per side, and their kick balance assumes that
-source; a 5 pF source moves the thresholds by up to 42 mV. The input's common mode moves the
+source; a 5 pF source moves the thresholds by up to 39 mV. The input's common mode moves the
 outer thresholds by about 2.1 mV per mV, and threshold error holds with the common mode within
 VCM +- 10 mV (doc/datasheet.md, Input).
 

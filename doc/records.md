@@ -845,6 +845,12 @@ threshold 5 on the shared input, at 6285e79 (`signoff sim signoff/quantizer.toml
 Thresholds 5 to 8 mirror 4 to 1 within 0.05 mV/mV. The shared-input search at threshold 5
 gives the same shift as the shared5 bench it replaces (1.0 mV at 470b0e1, 0.5 mV here).
 
+At 65a6d25, with the comparator's latch at 2/1 and 1/0.5 um (tt and ff_hot by `signoff sim`,
+ss_cold from the clean-clone CI run): slopes at theta 1, 2, 3, 4 of +2.15, +2.20, +1.65, +0.51
+(tt), +2.06, +2.16, +1.96, +0.71 (ss_cold) and +2.21, +2.05, +1.30, +0.39 mV/mV (ff_hot); worst
+shift with the 5 pF source 29.0, 21.5 and 39.0 mV; SQNR nominal and worst 90.87 and 89.47,
+90.86 and 88.57, 90.54 and 89.42 dB; shared_shift_5_mv 1.00 at ss_cold.
+
 ## Threshold error with the input's common mode off VCM (H5)
 
     make input-range    # signoff sim signoff/quantizer.toml input_low input_high --corner ss_cold --samples 30 -j 2
