@@ -148,9 +148,10 @@ def main():
     print(f"worst SQNR {LABELS[worst]}")
 
     # the shared input against the one-eighth share, for the project's shared-input row
-    eighth, shared = nominal[SHARED_K - 1], found[SHARED][0]
+    shared = found[SHARED][0]
+    shift_mv, _, _ = search.shared_shift({SHARED_K: nominal[SHARED_K - 1]}, {SHARED_K: shared})
     print(f"shared_threshold_{SHARED_K}_mv = {shared:.2f}")
-    print(f"shared_shift_{SHARED_K}_mv = {abs(shared - eighth):.2f}")
+    print(f"shared_shift_{SHARED_K}_mv = {shift_mv:.2f}")
     return 0
 
 

@@ -501,63 +501,18 @@ def shared_shift(eighth, shared):
     return abs(shifts[worst]), worst, shifts
 
 
-def main_compare(directory, compared):
-    """One-eighth-share search and each comparator of compared on the shared input.
-
-    The searches are independent transients and run side by side, one core each.
-    """
-    folders = {None: directory / "eighth"}
-    folders.update({k: directory / f"shared{k}" for k in compared})
-    processes = {}
-    try:
-        for k, folder in folders.items():
-            folder.mkdir(exist_ok=True)
-            processes[k] = start(folder, k)
-        raws = {k: finish(folders[k], process) for k, process in processes.items()}
-    finally:
-        for process in processes.values():
-            if process.poll() is None:
-                process.kill()
-
-    thresholds, _, failures = evaluate(raws[None].vectors)
-    if failures:
-        raise RuntimeError("; ".join(failures))
-    shared = {}
-    for k in compared:
-        threshold, _, failure, _ = evaluate_shared(raws[k].vectors, k)
-        if failure:
-            raise RuntimeError(failure)
-        shared[k] = threshold
-
-    eighth = {k: thresholds[k - 1] for k in compared}
-    worst, worst_k, shifts = shared_shift(eighth, shared)
-    for k in compared:
-        print(f"eighth_threshold_{k}_mv = {eighth[k]:.2f}")
-        print(f"shared_threshold_{k}_mv = {shared[k]:.2f}")
-        print(f"shared_shift_{k}_mv = {shifts[k]:+.2f}")
-    print(f"shared_shift_mv = {worst:.2f}")
-    print(f"worst shift at comparator {worst_k}")
-    return 0
-
-
 def main(arguments=()):
     parser = argparse.ArgumentParser(prog="python -m measure.search")
     parser.add_argument("--shared", type=int, metavar="K", choices=range(1, COUNT + 1),
                         help="search threshold K with all eight comparators on one input")
-    parser.add_argument("--compare", type=int, nargs="+", metavar="K",
-                        choices=range(1, COUNT + 1),
-                        help="search with the one-eighth share, then each K on the shared "
-                             "input, and print the worst shift between the two")
     parser.add_argument("--common-mode", type=float, default=0.0, metavar="MV",
                         help="move the input's common mode MV off VCM; the string keeps VCM")
     options = parser.parse_args(arguments)
-    if options.common_mode and (options.shared or options.compare):
+    if options.common_mode and options.shared:
         parser.error("--common-mode applies to the one-eighth-share search alone")
     directory = Path(os.environ["SIGNOFF_DIR"])
     if options.shared:
         return main_shared(directory, options.shared)
-    if options.compare:
-        return main_compare(directory, options.compare)
 
     if options.common_mode:
         print(f"input common mode at VCM {options.common_mode:+g} mV")
