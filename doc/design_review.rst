@@ -400,5 +400,5 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - Low.
      - A common-mode line of +-10 mV, random sigma cut to 4.6 mV, and the range measured by a
        recorded run with mismatch at VCM +- 10 mV.
-     - ``make input-range``, recorded at 66ab2b6 (ef135ef on main): 34.75 and 35.75 mV worst of 30 samples at
+     - ``make input-range``, recorded last at 529cb94: 34.75 and 36.25 mV worst of 30 samples at
        ss_cold at VCM - 10 and + 10 mV (``doc/records.md``).

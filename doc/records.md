@@ -879,6 +879,9 @@ every sample passes. Threshold sigma over the 30 samples, thresholds 1 to 8: 6.5
 5.81 mV at VCM + 10 mV, so the outer thresholds are above the budget's 4.6 mV; the terms that
 the budget holds at 3, 8 and 5 mV came out smaller, and the total stays inside 45 mV.
 
+Run a third time at 529cb94 (the comparator's latch at 2/1 and 1/0.5 um, `-j 7`): worst 34.75 mV
+at VCM - 10 mV and 36.25 mV at VCM + 10 mV (sample 3 both times), every sample passing.
+
 ## CI time budget (G3, H4)
 
     python3 scripts/run_cost.py build/signoff/quantizer    # after a whole run; one line a bench
