@@ -155,7 +155,10 @@ test or run that now covers it.
      - The new comparator draws about 270 fC a decision (0.350 uW on the schematic string).
        The drawn string's phase lines then took it to 0.526 uW; drawn apart from their
        complements they give 0.433 uW, and a third attempt with wider spacing gave no less.
-       Drawing every device as one finger gave 0.426 uW. Not met: listed on signoff/pending after three recorded attempts.
+       Drawing every device as one finger gave 0.426 uW. The comparator's latch at 2/1 and
+       1/0.5 um then gave 0.392 uW (65a6d25), which meets the row. The project's own row
+       power_margin (0.34 uW, 15 % under the limit) is not met and stands on signoff/pending
+       after three recorded attempts.
      - ``power`` at tt, shares recorded in ``doc/records.md``.
    * - F3
      - CI took 2897 s on 8 cores, with the ramp runs close to their 60-minute allowance.
@@ -337,7 +340,8 @@ H5). Findings that the later power and input work takes up are marked as not yet
      - ``power`` at tt (met at 0.392 uW with the comparator's latch at 2/1 and 1/0.5 um) and
        the project row ``power_fast_hot`` (at most 1.0 uW at ff_hot, 0.672 uW after the
        latches' and the phase generator's off PMOS were lengthened, ``doc/records.md``). The
-       0.34 uW aimed at is not reached.
+       0.34 uW aimed at is not reached: the project row ``power_margin`` holds it, on
+       signoff/pending after three recorded attempts.
    * - G3
      - A two-core design machine: 296 CPU-minutes need about 150 minutes there, against CI's
        120.

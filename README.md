@@ -48,7 +48,8 @@ row with its minimum, typical and maximum, and the main plots.
 Project rows, from the same run: the ramp with the encoder's RTL co-simulated gives 0 cycles
 whose code is not the ones count of its word, at every corner. Power at ff_hot is 0.672 uW
 (limit 1.0 uW, met), after the latches' and the phase generator's off PMOS were lengthened
-against leakage (2.11 uW before). The input bench searches the thresholds with the input's
+against leakage (2.11 uW before). Power at tt against the project's margin row, 0.34 uW (15 %
+under the specification's limit), is 0.392 uW: missed, pending after three recorded attempts. The input bench searches the thresholds with the input's
 common mode 25 mV below and above VCM and with a 5 pF source a side, and the model's SQNR with
 the worst of these is 88.57 dB at ss_cold (limit 85 dB, met); the outer thresholds move about
 2.1 mV per mV of common mode. The same bench puts theta5 on the shared input 1.0 mV from the

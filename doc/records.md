@@ -1057,6 +1057,38 @@ Fewer devices a cycle is the lever left. The two halves of the reference switche
 dummies that pass nothing (the NMOS on VREFP, the PMOS on VREFN) are 32 of the string's 288
 devices; the latches have 256.
 
+### Step limit, the power bench's integration and the encoder's share (dd2b1c3)
+
+Decks taken from the run folders of the CI run at 65a6d25 (same circuits as dd2b1c3), run as
+plain `ngspice -b` with signoff's start-up file, up to seven at once on the otherwise idle
+machine (`/usr/bin/time`, seconds of user time):
+
+| deck | variant | s | figures |
+|---|---|---|---|
+| search, ss_cold sample 1 | step limit 0.5 us (in use) | 56.9 | |
+| search, ss_cold sample 1 | step limit 1 us | 59.9 | |
+| search, ss_cold sample 1 | step limit 2 us | 62.4 | |
+| search, ss_hot sample 1 | step limit 0.5 us (in use) | 67.1 | |
+| search, ss_hot sample 1 | step limit 2 us | 61.5 | |
+| power, tt | gear, no bypass (in use) | 102.5 | 0.3916 uW |
+| power, tt | trapezoidal with xmu=0.45, no bypass | 75.6 | 0.3950 uW |
+| ramp cut to 24 cycles, tt | with the encoder's co-simulation (in use) | 126.6, 96.3 | |
+| ramp cut to 24 cycles, tt | without the encoder | 106.1, 110.1 | |
+| ramp cut to 24 cycles, tt | adc_bridge and d_cosim, no dac_bridge | 108.1 | |
+| ramp cut to 24 cycles, tt | adc_bridge alone | 95.4 | |
+
+- A longer step limit gains nothing: a search cycle has about 437 time points, of which the
+  limit sets about 50 in the quiet parts of PH1 and PH2, where bypass leaves most devices
+  unevaluated. The rest follow the events: about 31 points in the 5 ns after CLK rises and 26
+  after it falls (the clock edge and the first logic stages, steps from 7 to 400 ps), 165 in
+  the 20 to 100 ns after CLK rises (the eight decisions, the latches, DONE and STROBE's fall,
+  steps of 25 to 300 ps) and 54 in the 100 to 300 ns after CLK falls (PH2 falling and PH1
+  rising on the string).
+- The trapezoidal rule takes a quarter off the power bench and moves its figure by 0.9 %, so
+  gear stays: the power row is read to the nW.
+- The encoder's co-simulation costs nothing that these runs can tell: both decks took the same
+  10367 and 10392 time points, and two runs of the same deck differed by up to 30 s.
+
 ## CI run (R9)
 
     env -i PATH=... PDK_ROOT=... PDK=... PYTHON_EXE=... FLOW_HOME=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
