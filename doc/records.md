@@ -313,6 +313,25 @@ tail's edge and with it the kick balance. The phase generator's 0.214 uW is the 
 Before the change goes in, the search with mismatch at ss_cold and ss_hot should confirm the
 offset estimate, and the power bench at ff_hot and the phase generator bench should be rerun.
 
+## Phase-line wiring by neighbour
+
+The extracted string of the CI run at 65a6d25 (`build/signoff/quantizer/netlists/csref.spice`,
+Magic's capacitors summed by the net at the other end; gates not included), fF:
+
+| line | wiring | VSS | VDD | other phase lines | taps and B nodes | references |
+|---|---|---|---|---|---|---|
+| PH1 | 195.2 | 79.1 | 33.2 | 59.9 (PH2 39.4, PH1B 12.5, PH2B 8.0) | 18.4 | 4.6 |
+| PH1B | 214.7 | 82.6 | 9.0 | 98.8 (PH2B 43.5, PH2 42.8, PH1 12.5) | 19.2 | 4.9 |
+| PH2 | 186.3 | 60.4 | 12.7 | 94.7 (PH1B 42.8, PH1 39.4, PH2B 12.5) | 12.3 | 6.2 |
+| PH2B | 206.6 | 105.3 | 14.3 | 64.0 (PH1B 43.5, PH2 12.5, PH1 8.0) | 14.8 | 8.1 |
+
+The 803 fF of wiring on the four lines costs about 83 nW at tt (C V^2 f at 1.8 V and 32 kHz),
+a fifth of the power. A complement pair switches at the same moment and so costs twice, but
+PH1 to PH1B and PH2 to PH2B are only 12.5 fF each. The pairs that couple most (PH1 to PH2,
+PH1B to PH2 and PH1B to PH2B, about 40 fF each) never switch together, so each costs what the
+same capacitance to ground would. Spacing has already been tried, so what is left is the
+lines' length and their capacitance to the substrate and the supply rails.
+
 ## Static current at ff_hot, by block (H3)
 
 The power bench's deck at ff_hot with each block on a supply of its own (the string's wells,
