@@ -23,7 +23,7 @@ The capacitor string is drawn (doc/csref_layout.md), and every quantizer bench s
 extraction (capacitance only) in place of its schematic; the other blocks are schematics with
 estimated wire loads. The figures come from `signoff run signoff/quantizer.toml` and
 `signoff run signoff/csref.toml` in one clean-clone CI run (doc/records.md names its commit),
-with the bench and corner named in each row; the run is the clean-clone CI run at 65a6d25 (on six cores). signoff's table calls them schematic figures,
+with the bench and corner named in each row; the run is the clean-clone CI run at 95dcbc0 (pinned to two cores), whose figures equal those of the run at 65a6d25, the last commit that changed the design. signoff's table calls them schematic figures,
 because only the string is drawn; the string in them is the extracted one. The model rows come
 from the Python model, whose parameters are taken from block runs at the same corner, and the
 encoder rows from its RTL in Icarus and its routed layout. The limits are the specification's.
@@ -111,14 +111,11 @@ an hour of CPU, two simulations at a time, and is not part of CI.
 
 CI runs `.ci/run`, which calls `make check`, prints signoff/pending, its wall time with the
 number of cores it had, and the CPU minutes of everything it ran. It must fit a design machine
-of two cores, and today it does not. On a clean clone with an empty HOME, .ci/run passed at
-38644b9 in 2190 s on 8 cores (259.0 CPU-minutes) and in 7040 s, 117.3 minutes, pinned to two
-cores (`taskset -c 0,1 bash .ci/run`, 232.6 CPU-minutes), with the same figures in both; for
-the last 40 minutes of the two-core run another CI run was using the other six cores. The last
-commit that changes the design, 65a6d25, passed on six cores (`taskset -c 2-7`) beside that
-run, in 2559 s and 235.7 CPU-minutes. At 470b0e1 the two-core run took 98.3 minutes and 195.5 CPU-minutes; the same decks ran
-20 to 40 % slower on this machine on the day of the later runs, and the input bench and the
-power row at ff_hot add about 6 CPU-minutes (doc/records.md, CI run and CI time budget).
+of two cores, and today it does not. On a clean clone with an empty HOME and the machine
+otherwise idle, .ci/run passed at 95dcbc0 pinned to two cores (`taskset -c 0,1 bash .ci/run`)
+in 6352 s, 105.9 minutes, and 210.6 CPU-minutes, against the project's aim of 100 minutes and
+170 CPU-minutes. Its figures equal those of the run at 65a6d25, the last commit that changes the design,
+which passed on six cores in 2559 s and 235.7 CPU-minutes (doc/records.md, CI run).
 The four ramps, the 60 search samples and the four model benches take most of the time, and
 every whole-quantizer cycle costs what its 858 transistors cost.
 

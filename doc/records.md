@@ -1113,7 +1113,22 @@ machine (`/usr/bin/time`, seconds of user time):
     env -i PATH=... PDK_ROOT=... PDK=... PYTHON_EXE=... FLOW_HOME=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
     env -i ... CI=true taskset -c 0,1 bash .ci/run    # the same, pinned to two cores
 
-The newest record, made on commit 65a6d25 (the comparator's latch at 2/1 and 1/0.5 um), on a
+The newest record, made on commit 95dcbc0 (the design of 65a6d25 with the project row
+power_margin added), on a clean clone pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`)
+with nothing else running on the machine. It exited 0 in 6352 s (105.9 minutes) and 210.6
+CPU-minutes: csref SIGNOFF PASS (layout fault caught), quantizer SIGNOFF OPEN with
+shared_input_8 (5.0 mV) and power_margin (0.3916 uW against 0.34) failing, both on
+signoff/pending, three faults caught in 335 s. Every value of spec/values.csv equals that of
+the run at 65a6d25 below. The four ramps took 17.0, 20.4, 15.3 and 17.2 minutes (tt, ss_cold,
+ss_hot, ff_hot; two at a time on the two cores), and the 60 search samples 41 to 69 s each,
+51.7 s on average. Minutes a bench (`scripts/run_cost.py`): ramp 69.9, search 54.1, model
+109.1 (spans of processes sharing two cores), input 27.0 (spans), power 9.2, startup 4.3,
+flow 2.4, phasegen 1.6, taps 1.3, comparator 0.9, model fault 15.1 (spans), PH1 fault 1.2.
+Against the 100 minutes and 170 CPU-minutes that CI should fit on two cores, it is 6 minutes
+and 41 CPU-minutes over. The ramps and the search samples, fixed by the specification's rows
+at these cycle costs, take 124 of the 210.6 minutes.
+
+The record before, made on commit 65a6d25 (the comparator's latch at 2/1 and 1/0.5 um), on a
 clean clone pinned to six cores (`taskset -c 2-7`), while the two-core run below still used
 cores 0 and 1. It exited 0 in 2559 s and 235.7 CPU-minutes: csref SIGNOFF PASS (layout fault
 caught), quantizer SIGNOFF OPEN with shared_input_8 (5.0 mV) its one failing row, on
@@ -1137,7 +1152,7 @@ took 66.4 and 65.9 s for 15.5 cycles on one core, one after the other, so the ci
 make it slower; other simulations ran on the other cores for most of the run (a study on two of
 them from 12:05, and the six-core run above from 13:08).
 
-The latest record, made on commit 38644b9 (the latches' and the phase generator's off PMOS
+The 8-core record on commit 38644b9 (the latches' and the phase generator's off PMOS
 lengthened, the input bench with its row, power_fast_hot, the PH1 fault on reset_width_typical,
 the shared5 bench folded into the input bench), on 8 cores, a clean clone with an empty HOME and
 a copy of shared/ beside it. It exited 0 in 2190 s and 259.0 CPU-minutes: `signoff run
@@ -1171,7 +1186,7 @@ iterations than on 3067b5c (34585 against 33548 at tt, the latches' change); run
 side by side differed by 5 to 20 % in time from one pair to the next, so no change of the
 time an iteration takes could be told from the machine's own spread.
 
-The record before, made on commit 470b0e1, once on 8 cores and once pinned to two cores, each on a clean clone
+The record on commit 470b0e1, once on 8 cores and once pinned to two cores, each on a clean clone
 with an empty HOME and a copy of shared/ beside it. Both exited 0: `signoff run
 signoff/csref.toml` ended SIGNOFF PASS and `signoff run signoff/quantizer.toml` SIGNOFF OPEN,
 with power and shared_input_8 failing and on signoff/pending. On 8 cores: 1794 s and 215.9
