@@ -115,7 +115,9 @@ of two cores, and today it does not. On a clean clone with an empty HOME and the
 otherwise idle, .ci/run passed at 95dcbc0 pinned to two cores (`taskset -c 0,1 bash .ci/run`)
 in 6352 s, 105.9 minutes, and 210.6 CPU-minutes, against the project's aim of 100 minutes and
 170 CPU-minutes. Its figures equal those of the run at 65a6d25, the last commit that changes the design,
-which passed on six cores in 2559 s and 235.7 CPU-minutes (doc/records.md, CI run).
+which passed on six cores in 2559 s and 235.7 CPU-minutes. On 8 cores, idle otherwise, .ci/run passed
+at f383a15 (documents after 95dcbc0) in 2044 s and 239.2 CPU-minutes with the same figures,
+against an aim of 30 minutes (doc/records.md, CI run).
 The four ramps, the 60 search samples and the four model benches take most of the time, and
 every whole-quantizer cycle costs what its 858 transistors cost.
 

@@ -1113,7 +1113,17 @@ machine (`/usr/bin/time`, seconds of user time):
     env -i PATH=... PDK_ROOT=... PDK=... PYTHON_EXE=... FLOW_HOME=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
     env -i ... CI=true taskset -c 0,1 bash .ci/run    # the same, pinned to two cores
 
-The newest record, made on commit 95dcbc0 (the design of 65a6d25 with the project row
+The newest record, made on commit f383a15 (documents after 95dcbc0), on a clean clone with 8
+cores and nothing else running on the machine. It exited 0 in 2044 s (34.1 minutes) and 239.2
+CPU-minutes, with the same verdicts and the same value in every row of both configurations'
+spec/values.csv as the two-core run below; three faults caught in 262 s; pytest 206 passed.
+Minutes a bench (`scripts/run_cost.py`): ramp 85.7 (four runs of 17.6 to 24.1 minutes), search
+70.7, model 88.1 (spans), input 13.7 (spans), power 8.6, startup 6.8, flow 2.7, phasegen 2.5,
+comparator 2.2, taps 2.1, model fault 9.8 (spans), PH1 fault 0.4. The same decks cost more CPU
+with eight runs on the machine than with two (ramp 85.7 against 69.9 minutes, search 70.7
+against 54.1), as the CI time budget above found.
+
+The two-core record, made on commit 95dcbc0 (the design of 65a6d25 with the project row
 power_margin added), on a clean clone pinned to cores 0 and 1 (`taskset -c 0,1 bash .ci/run`)
 with nothing else running on the machine. It exited 0 in 6352 s (105.9 minutes) and 210.6
 CPU-minutes: csref SIGNOFF PASS (layout fault caught), quantizer SIGNOFF OPEN with
