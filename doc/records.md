@@ -1105,8 +1105,8 @@ machine (`/usr/bin/time`, seconds of user time):
   rising on the string).
 - The trapezoidal rule takes a quarter off the power bench and moves its figure by 0.9 %, so
   gear stays: the power row is read to the nW.
-- The encoder's co-simulation costs nothing that these runs can tell: both decks took the same
-  10367 and 10392 time points, and two runs of the same deck differed by up to 30 s.
+- The encoder's co-simulation costs nothing that these runs can tell: both decks took nearly the same
+  number of time points (10367 and 10392), and two runs of the same deck differed by up to 30 s.
 
 ## CI run (R9)
 
