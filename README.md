@@ -39,7 +39,7 @@ row with its minimum, typical and maximum, and the main plots.
 | start-up | 16 cycles | 3, 3, 3, 3 | startup, tt, ss_cold, ss_hot, ff_hot | met |
 | threshold error | 45 mV | 16.75 mV at ss_cold, 16.25 mV at ss_hot (worst of 30 samples each, every sample passes) | search, ss_cold and ss_hot, 30 samples each | met |
 | decision time, 5 mV | 2 us | 0.0285 us | comparator, ss_cold | met |
-| power | 0.4 uW | 0.392 uW (references 0.032, comparators and latches 0.146, phase generator 0.214 uW) | power, tt | met |
+| power | 0.4 uW | 0.392 uW (references 0.032, comparators and latches 0.146, phase generator 0.214 uW). The references' share is the charge that each reference delivers, counted at 1.8 V, and the charge that VREFN absorbs from the string is not counted. | power, tt | met |
 | model agreement | 8 mV | 3, 5, 5, 3 mV (model against the extracted quantizer's ramp) | model, tt, ss_cold, ss_hot, ff_hot | met |
 | SQNR (model) | 85 dB | 89.81 dB worst (ss_hot sample 19), 91.67 dB best, every sample passes | search, ss_cold and ss_hot, 30 samples each | met |
 | encoder bench, reset | 0 words, 0 bits | 0, 0 (RTL in Icarus) | encoder, once | met |

@@ -143,8 +143,10 @@ the whole run (the rows power and power_fast_hot in the results above), ss_cold 
 | ss_hot | 0.038 | 0.127 | 0.172 | 0.337 uW |
 | ff_hot | 0.029 | 0.194 | 0.450 | 0.672 uW |
 
-The row at tt meets the specification's 0.4 uW with 8 nW to spare. At ff_hot about 0.2 uW of
-the total is the phase generator's logic leakage and the rest is charge.
+The references' share is the charge that each reference source delivers through its 1 kOhm
+and 10 pF, counted at 1.8 V. The charge that VREFN absorbs from the string is not counted. The
+row at tt meets the specification's 0.4 uW with 8 nW to spare. At ff_hot about 0.2 uW of the
+total is the phase generator's logic leakage and the rest is charge.
 
 ## Input
 
