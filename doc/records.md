@@ -1113,8 +1113,19 @@ machine (`/usr/bin/time`, seconds of user time):
     env -i PATH=... PDK_ROOT=... PDK=... PYTHON_EXE=... FLOW_HOME=... HOME=<empty> CI=true bash .ci/run    # clean clone, 8 cores
     env -i ... CI=true taskset -c 0,1 bash .ci/run    # the same, pinned to two cores
 
-The newest record, made on commit f383a15 (documents after 95dcbc0), on a clean clone with 8
-cores and nothing else running on the machine. It exited 0 in 2044 s (34.1 minutes) and 239.2
+The newest record, made on commit c0b7989 (documents after 5a6cd7e, the design of 65a6d25),
+on a clean clone with 8 cores and nothing else running on the machine (the command above
+without CI=true, which neither .ci/run nor the Makefile reads). It exited 0 in 2217 s
+(37.0 minutes) and 263.8 CPU-minutes: csref SIGNOFF PASS (layout fault caught), quantizer
+SIGNOFF OPEN with shared_input_8 (5.0 mV) and power_margin (0.3916 uW) failing, both on
+signoff/pending, three faults caught in 252 s, pytest 206 passed. scripts/datasheet.py run on
+its build folder changed no figure of doc/datasheet.md, only the run's name. Minutes a bench
+(`scripts/run_cost.py`): ramp 93.2, search 78.4, model 96.4 (spans), input 16.0 (spans),
+power 8.5, startup 7.5, flow 3.5, phasegen 4.0, comparator 2.7, taps 2.4, model fault 9.7
+(spans), PH1 fault 0.4.
+
+The previous 8-core record, made on commit f383a15 (documents after 95dcbc0), on a clean clone
+with 8 cores and nothing else running on the machine. It exited 0 in 2044 s (34.1 minutes) and 239.2
 CPU-minutes, with the same verdicts and the same value in every row of both configurations'
 spec/values.csv as the two-core run below; three faults caught in 262 s; pytest 206 passed.
 Minutes a bench (`scripts/run_cost.py`): ramp 85.7 (four runs of 17.6 to 24.1 minutes), search
